@@ -1,0 +1,56 @@
+# mersteer build and checks
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+GENERATED = netlist/csarray.spice netlist/decoder.spice netlist/mersteer.spice
+
+.PHONY: all netlists sequencer tables test pytest signoff burst-tt blocks clean
+
+all: netlists sequencer
+
+# Typed-out netlists
+netlists: $(GENERATED)
+
+netlist/%.spice: netlist/gen_%.py
+	$(PYTHON) $<
+
+netlist/mersteer.spice: netlist/gen_top.py
+	$(PYTHON) $<
+
+# Sequencer in kit cells
+sequencer: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.spice: rtl/sequencer.sv synth/build_sequencer.sh $(wildcard synth/*.ys synth/*.py)
+	bash synth/build_sequencer.sh
+
+# Sizing tables (slow; results are committed)
+tables:
+	$(PYTHON) design/sweep_mos.py
+	$(PYTHON) design/sweep_delay.py
+
+# The test command: measurement tests, then sign-off of every configuration
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+# The typical burst with its figures and plot
+burst-tt: all
+	signoff sim signoff/mersteer.toml burst --corner tt
+	$(PYTHON) -m mersteer.plot build/signoff/mersteer.sim.burst/spec/burst/tt doc/burst_tt.png
+
+# Block benches of the design review, at their corners
+blocks: all
+	signoff sim signoff/mersteer.toml decoder --corner ss,ff
+	signoff sim signoff/mersteer.toml cell --corner ss
+	signoff sim signoff/mersteer.toml wake --corner ss,ff
+
+clean:
+	rm -rf build

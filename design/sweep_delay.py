@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+# Gate delay sweep
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+TABLE = HERE / "tables" / "delay.txt"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+
+CORNERS = [("tt", 1.8, 27), ("ss", 1.62, -40)]
+WIDTHS = [0.42, 0.84, 1.68, 3.36, 6.72]
+LOADS_FF = [2, 5, 10, 20, 50, 100, 200, 500]
+DEPTHS = [1, 2, 3]
+EDGE = 50e-12
+
+
+def mos(name, kind, drain, gate, source, bulk, width, length=0.15):
+    junction = 0.29 * width
+    perimeter = 2 * (width + 0.29)
+    return (f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind} w={width} l={length} "
+            f"ad={junction:.4f} as={junction:.4f} pd={perimeter:.4f} ps={perimeter:.4f}")
+
+
+def inverter(tag, width, load):
+    lines = [mos(f"p{tag}", "pfet_01v8", f"y{tag}", "vin", "vdd", "vdd", 2 * width),
+             mos(f"n{tag}", "nfet_01v8", f"y{tag}", "vin", "0", "0", width),
+             f"C{tag} y{tag} 0 {load}f",
+             f".meas tran fall_{tag} trig v(vin) val='vdd/2' rise=1 targ v(y{tag}) val='vdd/2' fall=1",
+             f".meas tran rise_{tag} trig v(vin) val='vdd/2' fall=1 targ v(y{tag}) val='vdd/2' rise=1"]
+    return lines
+
+
+def dynamic(tag, depth, width, load):
+    # Stack inputs are tied high, so only the foot and the precharge gate switch.
+    lines = [mos(f"p{tag}", "pfet_01v8", f"y{tag}", "pre", "vdd", "vdd", width)]
+    upper = f"y{tag}"
+    for level in range(depth):
+        lower = f"s{tag}_{level}"
+        lines.append(mos(f"n{tag}_{level}", "nfet_01v8", upper, "vdd", lower, "0", width))
+        upper = lower
+    lines.append(mos(f"f{tag}", "nfet_01v8", upper, "foot", "0", "0", width))
+    lines.append(f"C{tag} y{tag} 0 {load}f")
+    lines.append(f".meas tran eval_{tag} trig v(foot) val='vdd/2' rise=1 targ v(y{tag}) val='vdd/2' fall=1")
+    lines.append(f".meas tran pre_{tag} trig v(pre) val='vdd/2' fall=1 targ v(y{tag}) val='vdd/2' rise=1")
+    return lines
+
+
+def deck(corner, supply, temperature, cases):
+    lines = [f"delay sweep {corner}",
+             f".lib {LIBRARY} {corner}",
+             f".param vdd={supply}",
+             f".temp {temperature}",
+             ".option klu",
+             "Vdd vdd 0 {vdd}",
+             f"Vin vin 0 pulse(0 {{vdd}} 1n {EDGE} {EDGE} 5n 20n)",
+             f"Vpre pre 0 pwl(0 0 0.9n 0 {0.9e-9 + EDGE} {{vdd}} 6.3n {{vdd}} {6.3e-9 + EDGE} 0)",
+             f"Vfoot foot 0 pwl(0 0 1n 0 {1e-9 + EDGE} {{vdd}} 6n {{vdd}} {6e-9 + EDGE} 0)"]
+    for kind, depth, width, load in cases:
+        tag = f"{kind}{depth}_{WIDTHS.index(width)}_{LOADS_FF.index(load)}"
+        if kind == "inv":
+            lines += inverter(tag, width, load)
+        else:
+            lines += dynamic(tag, depth, width, load)
+    lines += [".tran 5p 12n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_corner(corner, supply, temperature):
+    cases = [("inv", 0, w, c) for w in WIDTHS for c in LOADS_FF]
+    cases += [("dyn", n, w, c) for n in DEPTHS for w in WIDTHS for c in LOADS_FF]
+    with tempfile.TemporaryDirectory(prefix="sweep_delay_") as folder:
+        path = Path(folder) / "delay.sp"
+        path.write_text(deck(corner, supply, temperature, cases))
+        (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+                                capture_output=True, text=True, check=False)
+    values = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE):
+        values[match.group(1).lower()] = float(match.group(2))
+    if not values:
+        sys.exit(f"ngspice gave no measurements at {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    rows = []
+    for kind, depth, width, load in cases:
+        tag = f"{kind}{depth}_{WIDTHS.index(width)}_{LOADS_FF.index(load)}"
+        if kind == "inv":
+            first, second = values.get(f"fall_{tag}"), values.get(f"rise_{tag}")
+            gate = "inverter"
+        else:
+            first, second = values.get(f"eval_{tag}"), values.get(f"pre_{tag}")
+            gate = f"dynamic{depth}"
+        # Drop a pair whose output had not settled inside its window
+        if first is None or first > 4e-9:
+            first = second = None
+        rows.append((corner, gate, width, load, first, second))
+    return rows
+
+
+def cell(value):
+    return "fail" if value is None else f"{value * 1e12:.1f}"
+
+
+def main():
+    rows = []
+    for corner, supply, temperature in CORNERS:
+        print(f"sweeping {corner} at {supply} V, {temperature} C", flush=True)
+        rows += run_corner(corner, supply, temperature)
+
+    # Write the table
+    TABLE.parent.mkdir(parents=True, exist_ok=True)
+    with TABLE.open("w") as table:
+        table.write("# generated by design/sweep_delay.py, do not edit\n")
+        table.write("# inverter: PMOS 2 x wn, fall = input rise to output fall, rise = input fall to output rise\n")
+        table.write("# dynamicN: N NMOS in series plus foot, all wn, precharge PMOS wn,"
+                    " fall = foot rise to output fall, rise = precharge gate fall to output rise\n")
+        table.write("# all l = 0.15 um, 50 ps input edges, delays in ps at vdd/2\n")
+        table.write(f"{'corner':<7}{'gate':<10}{'wn_um':>7}{'load_fF':>9}{'fall_ps':>9}{'rise_ps':>9}\n")
+        for corner, gate, width, load, first, second in rows:
+            table.write(f"{corner:<7}{gate:<10}{width:>7.2f}{load:>9d}{cell(first):>9}{cell(second):>9}\n")
+    print(f"wrote {TABLE.relative_to(HERE.parent)} ({len(rows)} rows)")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan. A second reading of the plan added the cases S1 to S4. Each finding below names the test or
+run that covers it and its status in this tree. Status words: *covered* (the test or run exists
+and passes), *open* (it exists and fails, or is listed in ``signoff/pending``), *later* (the part
+that carries it is not built yet, and ``signoff/pending`` lists it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - A swapped output, inverted decoder bits or half full scale normalise away against the run's
+       own endpoint line, and a residue on complementary steps cancels.
+     - high
+     - Levels from 0x00 and 0xFF holds, non-complementary steps in the pattern (0x00 to 0x80,
+       0xFF to 0x7F), fixed latency, and the whole record void unless full scale on outp is
+       positive and within 10 % of 4 mA.
+     - ``tests/test_settling.py`` (swapped, half gain, residue, truncated record) and
+       ``burst.code_errors``
+     - STATUS_R1
+   * - R2
+     - Races at phase boundaries discharge held L3 nodes; charge sharing drops a held node inside
+       the latch window.
+     - medium
+     - 100 ps phase gaps, feet off before the next level but one precharges, ck in the gap after
+       k3, edge-triggered latch, keepers on held nodes.
+     - ``decoder`` bench at ss and ff (``errors``, ``droop_pct``)
+     - STATUS_R2
+   * - R3
+     - A full-swing driver crossing collapses the common node of every cell at ss.
+     - medium
+     - nfet_01v8_lvt switches and cascode, make before break, source device Vov at most 0.35 V.
+     - ``cell`` bench at ss (``vc_min_v``, ``headroom_mv``)
+     - STATUS_R3
+   * - R4
+     - The wake-up time left out decoder latency and the restart of the phases.
+     - high
+     - t_wake = (2 + N) T + 4T/3 + 1.5 ns with N = 22; the phases run from the rise of en; the
+       burst starts powered down and restarts the phases with en.
+     - ``burst.t_wake_ns`` at every corner; the count of ph3 edges comes with the logic bench
+     - STATUS_R4
+   * - R5
+     - The bias line could not settle in its budget with 251 uA on 9.5 pF.
+     - medium
+     - iref 502 uA, vbn node at most 9 pF, tolerance 0.39 mV, dummy gates on vss.
+     - ``wake`` bench at ss (``t_vbn_ns``) and ``burst.t_wake_ns``
+     - STATUS_R5
+   * - R6
+     - A miswired force path or an early ready passes unseen because 0xFF is applied during
+       wake-up.
+     - high
+     - code_errors counts the last four samples before ready away from 0x80, and any sample that
+       leaves 0x80 before ready.
+     - ``tests/test_settling.py`` (unforced wake, early ready), ``burst.code_errors``, and the
+       ``decoder`` bench with force high
+     - STATUS_R6
+   * - R7
+     - A 2,800 MOS burst scaled from an inverter chain takes about 52 minutes a corner.
+     - high
+     - Shared runs per bench and corner, burst within 25 minutes on one thread, device count cut
+       first if slower.
+     - Burst CPU time recorded in the README
+     - STATUS_R7
+   * - R8
+     - The fault that must move a model figure cannot aim at pd.
+     - medium
+     - That fault aims at the sfdr row.
+     - The ``[[fault]]`` entries, with the model and the sfdr bench
+     - later
+   * - S1
+     - ready can rise on an unsettled bias while every row passes, because 0x80 is blind to the
+       bias and the full-scale level comes from the same hold.
+     - high
+     - The burst holds 0xFF again at its end and takes full scale there; every 0xFF sample after
+       ready more than 0.5 LSB from it counts in code_errors.
+     - ``tests/test_settling.py`` (slow bias) and ``burst.code_errors``
+     - STATUS_S1
+   * - S2
+     - A miswired L3 gate is wrong only at codes the pattern may skip.
+     - medium
+     - The 64-code pattern holds each value of d[7:2] once, alternating halves, 0x00 next to 0xFF,
+       all values of d[1:0]; the decoder bench checks all 64 values.
+     - ``tests/test_settling.py`` (pattern rules), ``decoder`` bench
+     - STATUS_S2
+   * - S3
+     - A late release of force gives one full-scale sample when 0x7F is applied during wake-up.
+     - medium
+     - force and forceb constrained to arrive before the earliest rise of k1; one release
+       simulated at ss with 0x7F applied.
+     - ``release`` bench at ss; the flow constraint comes with the flow
+     - STATUS_S3
+   * - S4
+     - The pd bench removed the reference, so the dump path was never tested.
+     - medium
+     - The pd bench keeps 502 uA on iref and measures only vdda and vddd, terminations included.
+     - ``pd.idd_ua`` at every corner
+     - STATUS_S4

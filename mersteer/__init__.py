@@ -1,0 +1,1 @@
+"""Measurement code of the mersteer DAC: linearity, settling and burst analysis."""

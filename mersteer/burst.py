@@ -1,0 +1,146 @@
+"""Command of the burst bench: power-down, wake-up and the 64-code pattern on the whole macro"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import settling
+from .pattern import Schedule
+from .records import RecordError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_A = 502e-6
+PHASE_GAP_NS = 0.1
+PHASE_EDGE_NS = 0.05
+DATA_EDGE_NS = 0.1
+VECTORS = ["v(ready)", "i(vmp)", "i(vmn)", "i(vsa)", "i(vsd)"]
+
+
+def phase_source(name, first_ns, period_ns, high, inverted=False):
+    width = period_ns / 3 - PHASE_GAP_NS - PHASE_EDGE_NS
+    low, peak = ("{vdd}", 0) if inverted else (0, "{vdd}")
+    delay = first_ns - PHASE_EDGE_NS / 2
+    return (f"v{name} {name}_s 0 pulse({low} {peak} {delay:.4f}n {PHASE_EDGE_NS}n {PHASE_EDGE_NS}n {width:.4f}n {period_ns:.6f}n)\n"
+            f"r{name} {name}_s {name} 50")
+
+
+def data_source(name, levels, times_ns, edge_ns=DATA_EDGE_NS):
+    """A 50 ohm source that moves between logic levels, each change centred on its time."""
+    points = [(0.0, levels[0])]
+    for time, before, after in zip(times_ns, levels, levels[1:]):
+        if after != before:
+            points += [(time - edge_ns / 2, before), (time + edge_ns / 2, after)]
+    text = " ".join(f"{time:.4f}n {'{vdd}' if level else 0}" for time, level in points)
+    return f"v{name} {name}_s 0 pwl({text})\nr{name} {name}_s {name} 50"
+
+
+def stimulus(schedule):
+    """The bench around the macro: supplies, reference, phases, en, data and output loads."""
+    period = schedule.period_ns
+    first = schedule.start_ns
+    lines = ["vsa vdda 0 {vdd}", "vsd vddd 0 {vdd}",
+             "* Reference with its source impedance",
+             f"iref 0 iref {REFERENCE_A}", "rref iref 0 100k", "cref iref 0 1p",
+             "* Phases restart with en; ph3 rises first"]
+    for index, offset in ((1, 1 / 3), (2, 2 / 3), (3, 0)):
+        lines.append(phase_source(f"ph{index}", first + offset * period, period, True))
+        lines.append(phase_source(f"ph{index}b", first + offset * period, period, True, inverted=True))
+    lines.append("* Enable just after the first ph3 rise")
+    lines.append(data_source("en", [0, 1], [schedule.en_ns]))
+    codes = schedule.codes()
+    launches = [schedule.launch_ns(index) for index in range(1, len(codes))]
+    lines.append("* Data launched on the rise of ph3")
+    for bit in range(8):
+        lines.append(data_source(f"d{bit}", [code >> bit & 1 for code in codes], launches))
+    lines.append("* Output loads: pad, bond wire, 50 ohm with board capacitance to vdda")
+    for side in ("p", "n"):
+        lines += [f"cpad{side} out{side} 0 0.5p", f"lbond{side} out{side} out{side}_b 1n",
+                  f"rload{side} out{side}_b out{side}_r 50", f"vm{side} vdda out{side}_r 0", f"cboard{side} out{side}_b vdda 0.5p"]
+    pins = "vdda vddd 0 iref en ph1 ph2 ph3 ph1b ph2b ph3b " + " ".join(f"d{bit}" for bit in range(7, -1, -1)) + " ready outp outn"
+    lines += ["* Macro", f"xdut {pins} mersteer"]
+    return lines
+
+
+def deck(schedule, header, netlist):
+    stop = schedule.stop_ns()
+    lines = [f"* mersteer burst", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/netlist/mersteer.spice"']
+    lines += stimulus(schedule)
+    lines += [".save " + " ".join(VECTORS), ".control", f"tran 20p {stop:.3f}n", f"wrdata burst.dat {' '.join(VECTORS)}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def power_mw(time_ns, supply_a, analog_a, vdd, start_ns, stop_ns):
+    """Average power of both supplies over a window, the reference counted at vdda."""
+    window = (time_ns >= start_ns) & (time_ns <= stop_ns)
+    if window.sum() < 2:
+        raise RecordError("the power window holds no points")
+    span = time_ns[window][-1] - time_ns[window][0]
+    drawn = -(np.trapezoid(supply_a[window], time_ns[window]) + np.trapezoid(analog_a[window], time_ns[window])) / span
+    return (drawn + REFERENCE_A) * vdd * 1e3
+
+
+def simulate(schedule, folder):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    path = folder / "burst.sp"
+    path.write_text(deck(schedule, header, netlist))
+    log = folder / "burst.log"
+    print(f"burst: simulating {schedule.stop_ns():.1f} ns in {folder}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    failed = re.findall(r"(?m)^.*(?:[Ee]rror|Timestep too small|aborted).*$", text)
+    if done.returncode or failed:
+        raise RecordError(f"ngspice failed (exit {done.returncode}): {failed[:2]}; see {log}")
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def measure(folder, schedule, vdd):
+    time, (ready, outp, outn, analog, digital) = read_wrdata(folder / "burst.dat", len(VECTORS))
+    time_ns = time * 1e9
+    keep = np.concatenate([[True], np.diff(time_ns) > 0])
+    time_ns, ready, outp, outn, analog, digital = (array[keep] for array in (time_ns, ready, outp, outn, analog, digital))
+    result = settling.analyse(settling.Burst(time_ns, outp, outn, ready, vdd), schedule)
+    pattern = schedule.spans()["pattern"]
+    start = settling.sample_ns(schedule, pattern[0]) - schedule.period_ns
+    power = power_mw(time_ns, digital, analog, vdd, start, settling.sample_ns(schedule, pattern[-1]))
+    return result, power
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--record", help="analyse an existing run folder instead of simulating")
+    args = parser.parse_args(argv)
+    schedule = Schedule()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        if args.record:
+            folder = Path(args.record)
+        else:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            cpu = simulate(schedule, folder)
+            print(f"cpu_s = {cpu:.1f}")
+        result, power = measure(folder, schedule, vdd)
+    except (RecordError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for reason in result.reasons[:20]:
+        print(f"burst: {reason}")
+    print(f"code_errors = {result.code_errors}")
+    print(f"settle_lsb = {result.settle_lsb:.4f}")
+    print(f"t_wake_ns = {result.t_wake_ns:.3f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"lsb_ua = {result.lsb_a / 2 * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
