@@ -4,9 +4,13 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 GENERATED = netlist/csarray.spice netlist/decoder.spice netlist/mersteer.spice
 
-.PHONY: all netlists sequencer tables test pytest signoff burst-tt blocks clean
+.PHONY: all setup netlists sequencer tables test pytest signoff burst-tt blocks clean
 
 all: netlists sequencer
+
+# Python packages of the measurement code
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Typed-out netlists
 netlists: $(GENERATED)
@@ -29,7 +33,7 @@ tables:
 	$(PYTHON) design/sweep_delay.py
 
 # The test command: measurement tests, then sign-off of every configuration
-test: all pytest signoff
+test: setup all pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -42,8 +46,8 @@ signoff: all
 	done
 
 # The typical burst with its figures and plot
-burst-tt: all
-	signoff sim signoff/mersteer.toml burst --corner tt
+burst-tt: setup all
+	-signoff sim signoff/mersteer.toml burst --corner tt
 	$(PYTHON) -m mersteer.plot build/signoff/mersteer.sim.burst/spec/burst/tt doc/burst_tt.png
 
 # Block benches of the design review, at their corners

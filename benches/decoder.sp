@@ -2,6 +2,7 @@ decoder and clock buffer testbench
 
 .include ../netlist/clkbuf.spice
 .include ../netlist/decoder.spice
+.include ../netlist/swdrv.spice
 
 * Timing
 * t0 is the first rise of ph3, where d is launched. The .control block repeats t0 and per.
@@ -65,75 +66,204 @@ Xdec d7 d6 d5 d4 d3 d2 d1 d0 force forceb k1 k2 k3 k1b k2b k3b
 + l49 l50 l51 l52 l53 l54 l55 l56 l57 l58 l59 l60 l61 l62 l63 lb1
 + lb0 vddd vss decoder
 
-* Driver loads
-* netlist/swdrv.spice is not written yet, so each driver input is a 5 fF capacitor and the
-* 65 latch clock inputs are one 325 fF capacitor on ck.
-Cck ck vss 325f
-Cl1 l1 vss 5f
-Cl2 l2 vss 5f
-Cl3 l3 vss 5f
-Cl4 l4 vss 5f
-Cl5 l5 vss 5f
-Cl6 l6 vss 5f
-Cl7 l7 vss 5f
-Cl8 l8 vss 5f
-Cl9 l9 vss 5f
-Cl10 l10 vss 5f
-Cl11 l11 vss 5f
-Cl12 l12 vss 5f
-Cl13 l13 vss 5f
-Cl14 l14 vss 5f
-Cl15 l15 vss 5f
-Cl16 l16 vss 5f
-Cl17 l17 vss 5f
-Cl18 l18 vss 5f
-Cl19 l19 vss 5f
-Cl20 l20 vss 5f
-Cl21 l21 vss 5f
-Cl22 l22 vss 5f
-Cl23 l23 vss 5f
-Cl24 l24 vss 5f
-Cl25 l25 vss 5f
-Cl26 l26 vss 5f
-Cl27 l27 vss 5f
-Cl28 l28 vss 5f
-Cl29 l29 vss 5f
-Cl30 l30 vss 5f
-Cl31 l31 vss 5f
-Cl32 l32 vss 5f
-Cl33 l33 vss 5f
-Cl34 l34 vss 5f
-Cl35 l35 vss 5f
-Cl36 l36 vss 5f
-Cl37 l37 vss 5f
-Cl38 l38 vss 5f
-Cl39 l39 vss 5f
-Cl40 l40 vss 5f
-Cl41 l41 vss 5f
-Cl42 l42 vss 5f
-Cl43 l43 vss 5f
-Cl44 l44 vss 5f
-Cl45 l45 vss 5f
-Cl46 l46 vss 5f
-Cl47 l47 vss 5f
-Cl48 l48 vss 5f
-Cl49 l49 vss 5f
-Cl50 l50 vss 5f
-Cl51 l51 vss 5f
-Cl52 l52 vss 5f
-Cl53 l53 vss 5f
-Cl54 l54 vss 5f
-Cl55 l55 vss 5f
-Cl56 l56 vss 5f
-Cl57 l57 vss 5f
-Cl58 l58 vss 5f
-Cl59 l59 vss 5f
-Cl60 l60 vss 5f
-Cl61 l61 vss 5f
-Cl62 l62 vss 5f
-Cl63 l63 vss 5f
-Clb1 lb1 vss 5f
-Clb0 lb0 vss 5f
+* Switch drivers, with the latch clock wire and the gate wires of the top level
+cw_ck ck vss 90f
+xdrv1 l1 ck p1 n1 vddd vss swdrv
+xdrv2 l2 ck p2 n2 vddd vss swdrv
+xdrv3 l3 ck p3 n3 vddd vss swdrv
+xdrv4 l4 ck p4 n4 vddd vss swdrv
+xdrv5 l5 ck p5 n5 vddd vss swdrv
+xdrv6 l6 ck p6 n6 vddd vss swdrv
+xdrv7 l7 ck p7 n7 vddd vss swdrv
+xdrv8 l8 ck p8 n8 vddd vss swdrv
+xdrv9 l9 ck p9 n9 vddd vss swdrv
+xdrv10 l10 ck p10 n10 vddd vss swdrv
+xdrv11 l11 ck p11 n11 vddd vss swdrv
+xdrv12 l12 ck p12 n12 vddd vss swdrv
+xdrv13 l13 ck p13 n13 vddd vss swdrv
+xdrv14 l14 ck p14 n14 vddd vss swdrv
+xdrv15 l15 ck p15 n15 vddd vss swdrv
+xdrv16 l16 ck p16 n16 vddd vss swdrv
+xdrv17 l17 ck p17 n17 vddd vss swdrv
+xdrv18 l18 ck p18 n18 vddd vss swdrv
+xdrv19 l19 ck p19 n19 vddd vss swdrv
+xdrv20 l20 ck p20 n20 vddd vss swdrv
+xdrv21 l21 ck p21 n21 vddd vss swdrv
+xdrv22 l22 ck p22 n22 vddd vss swdrv
+xdrv23 l23 ck p23 n23 vddd vss swdrv
+xdrv24 l24 ck p24 n24 vddd vss swdrv
+xdrv25 l25 ck p25 n25 vddd vss swdrv
+xdrv26 l26 ck p26 n26 vddd vss swdrv
+xdrv27 l27 ck p27 n27 vddd vss swdrv
+xdrv28 l28 ck p28 n28 vddd vss swdrv
+xdrv29 l29 ck p29 n29 vddd vss swdrv
+xdrv30 l30 ck p30 n30 vddd vss swdrv
+xdrv31 l31 ck p31 n31 vddd vss swdrv
+xdrv32 l32 ck p32 n32 vddd vss swdrv
+xdrv33 l33 ck p33 n33 vddd vss swdrv
+xdrv34 l34 ck p34 n34 vddd vss swdrv
+xdrv35 l35 ck p35 n35 vddd vss swdrv
+xdrv36 l36 ck p36 n36 vddd vss swdrv
+xdrv37 l37 ck p37 n37 vddd vss swdrv
+xdrv38 l38 ck p38 n38 vddd vss swdrv
+xdrv39 l39 ck p39 n39 vddd vss swdrv
+xdrv40 l40 ck p40 n40 vddd vss swdrv
+xdrv41 l41 ck p41 n41 vddd vss swdrv
+xdrv42 l42 ck p42 n42 vddd vss swdrv
+xdrv43 l43 ck p43 n43 vddd vss swdrv
+xdrv44 l44 ck p44 n44 vddd vss swdrv
+xdrv45 l45 ck p45 n45 vddd vss swdrv
+xdrv46 l46 ck p46 n46 vddd vss swdrv
+xdrv47 l47 ck p47 n47 vddd vss swdrv
+xdrv48 l48 ck p48 n48 vddd vss swdrv
+xdrv49 l49 ck p49 n49 vddd vss swdrv
+xdrv50 l50 ck p50 n50 vddd vss swdrv
+xdrv51 l51 ck p51 n51 vddd vss swdrv
+xdrv52 l52 ck p52 n52 vddd vss swdrv
+xdrv53 l53 ck p53 n53 vddd vss swdrv
+xdrv54 l54 ck p54 n54 vddd vss swdrv
+xdrv55 l55 ck p55 n55 vddd vss swdrv
+xdrv56 l56 ck p56 n56 vddd vss swdrv
+xdrv57 l57 ck p57 n57 vddd vss swdrv
+xdrv58 l58 ck p58 n58 vddd vss swdrv
+xdrv59 l59 ck p59 n59 vddd vss swdrv
+xdrv60 l60 ck p60 n60 vddd vss swdrv
+xdrv61 l61 ck p61 n61 vddd vss swdrv
+xdrv62 l62 ck p62 n62 vddd vss swdrv
+xdrv63 l63 ck p63 n63 vddd vss swdrv
+xdrvb1 lb1 ck pb1 nb1 vddd vss swdrv
+xdrvb0 lb0 ck pb0 nb0 vddd vss swdrv
+
+cw_p1 p1 vss 4.5f
+cw_n1 n1 vss 4.5f
+cw_p2 p2 vss 4.5f
+cw_n2 n2 vss 4.5f
+cw_p3 p3 vss 4.5f
+cw_n3 n3 vss 4.5f
+cw_p4 p4 vss 4.5f
+cw_n4 n4 vss 4.5f
+cw_p5 p5 vss 4.5f
+cw_n5 n5 vss 4.5f
+cw_p6 p6 vss 4.5f
+cw_n6 n6 vss 4.5f
+cw_p7 p7 vss 4.5f
+cw_n7 n7 vss 4.5f
+cw_p8 p8 vss 4.5f
+cw_n8 n8 vss 4.5f
+cw_p9 p9 vss 4.5f
+cw_n9 n9 vss 4.5f
+cw_p10 p10 vss 4.5f
+cw_n10 n10 vss 4.5f
+cw_p11 p11 vss 4.5f
+cw_n11 n11 vss 4.5f
+cw_p12 p12 vss 4.5f
+cw_n12 n12 vss 4.5f
+cw_p13 p13 vss 4.5f
+cw_n13 n13 vss 4.5f
+cw_p14 p14 vss 4.5f
+cw_n14 n14 vss 4.5f
+cw_p15 p15 vss 4.5f
+cw_n15 n15 vss 4.5f
+cw_p16 p16 vss 4.5f
+cw_n16 n16 vss 4.5f
+cw_p17 p17 vss 4.5f
+cw_n17 n17 vss 4.5f
+cw_p18 p18 vss 4.5f
+cw_n18 n18 vss 4.5f
+cw_p19 p19 vss 4.5f
+cw_n19 n19 vss 4.5f
+cw_p20 p20 vss 4.5f
+cw_n20 n20 vss 4.5f
+cw_p21 p21 vss 4.5f
+cw_n21 n21 vss 4.5f
+cw_p22 p22 vss 4.5f
+cw_n22 n22 vss 4.5f
+cw_p23 p23 vss 4.5f
+cw_n23 n23 vss 4.5f
+cw_p24 p24 vss 4.5f
+cw_n24 n24 vss 4.5f
+cw_p25 p25 vss 4.5f
+cw_n25 n25 vss 4.5f
+cw_p26 p26 vss 4.5f
+cw_n26 n26 vss 4.5f
+cw_p27 p27 vss 4.5f
+cw_n27 n27 vss 4.5f
+cw_p28 p28 vss 4.5f
+cw_n28 n28 vss 4.5f
+cw_p29 p29 vss 4.5f
+cw_n29 n29 vss 4.5f
+cw_p30 p30 vss 4.5f
+cw_n30 n30 vss 4.5f
+cw_p31 p31 vss 4.5f
+cw_n31 n31 vss 4.5f
+cw_p32 p32 vss 4.5f
+cw_n32 n32 vss 4.5f
+cw_p33 p33 vss 4.5f
+cw_n33 n33 vss 4.5f
+cw_p34 p34 vss 4.5f
+cw_n34 n34 vss 4.5f
+cw_p35 p35 vss 4.5f
+cw_n35 n35 vss 4.5f
+cw_p36 p36 vss 4.5f
+cw_n36 n36 vss 4.5f
+cw_p37 p37 vss 4.5f
+cw_n37 n37 vss 4.5f
+cw_p38 p38 vss 4.5f
+cw_n38 n38 vss 4.5f
+cw_p39 p39 vss 4.5f
+cw_n39 n39 vss 4.5f
+cw_p40 p40 vss 4.5f
+cw_n40 n40 vss 4.5f
+cw_p41 p41 vss 4.5f
+cw_n41 n41 vss 4.5f
+cw_p42 p42 vss 4.5f
+cw_n42 n42 vss 4.5f
+cw_p43 p43 vss 4.5f
+cw_n43 n43 vss 4.5f
+cw_p44 p44 vss 4.5f
+cw_n44 n44 vss 4.5f
+cw_p45 p45 vss 4.5f
+cw_n45 n45 vss 4.5f
+cw_p46 p46 vss 4.5f
+cw_n46 n46 vss 4.5f
+cw_p47 p47 vss 4.5f
+cw_n47 n47 vss 4.5f
+cw_p48 p48 vss 4.5f
+cw_n48 n48 vss 4.5f
+cw_p49 p49 vss 4.5f
+cw_n49 n49 vss 4.5f
+cw_p50 p50 vss 4.5f
+cw_n50 n50 vss 4.5f
+cw_p51 p51 vss 4.5f
+cw_n51 n51 vss 4.5f
+cw_p52 p52 vss 4.5f
+cw_n52 n52 vss 4.5f
+cw_p53 p53 vss 4.5f
+cw_n53 n53 vss 4.5f
+cw_p54 p54 vss 4.5f
+cw_n54 n54 vss 4.5f
+cw_p55 p55 vss 4.5f
+cw_n55 n55 vss 4.5f
+cw_p56 p56 vss 4.5f
+cw_n56 n56 vss 4.5f
+cw_p57 p57 vss 4.5f
+cw_n57 n57 vss 4.5f
+cw_p58 p58 vss 4.5f
+cw_n58 n58 vss 4.5f
+cw_p59 p59 vss 4.5f
+cw_n59 n59 vss 4.5f
+cw_p60 p60 vss 4.5f
+cw_n60 n60 vss 4.5f
+cw_p61 p61 vss 4.5f
+cw_n61 n61 vss 4.5f
+cw_p62 p62 vss 4.5f
+cw_n62 n62 vss 4.5f
+cw_p63 p63 vss 4.5f
+cw_n63 n63 vss 4.5f
+cw_pb1 pb1 vss 4.5f
+cw_nb1 nb1 vss 4.5f
+cw_pb0 pb0 vss 4.5f
+cw_nb0 nb0 vss 4.5f
 
 * Saved nodes
 .save v(vddd) v(ph3) v(ck) v(k1) v(k2) v(k3) v(k1b) v(k2b) v(k3b) v(force)

@@ -89,8 +89,11 @@ class Netlist:
             return
 
         # Buffer the node so the next level never loads it directly
+        # The pull-up is hvt because it sits off with the output low through power-down, where a
+        # standard 0.15 um PMOS leaks 53 nA/um at ff (leak.txt).
         width, why = INVERTERS[level]
-        self.mos(f"ip_{node}", "pfet_01v8", output, node, "vddd", "vddd", 2 * width, why)
+        self.mos(f"ip_{node}", "pfet_01v8_hvt", output, node, "vddd", "vddd", 2 * width,
+                 why + ", hvt for power-down leakage, which stretches the rise about 1.6x (leak.txt, ion at ss)")
         self.mos(f"in_{node}", "nfet_01v8", output, node, "vss", "vss", width, why)
         self.mos(f"keep_{node}", "pfet_01v8", node, output, "vddd", "vddd", KEEPER_W,
                  "weak keeper against charge sharing, long so the stack wins", length=KEEPER_L)

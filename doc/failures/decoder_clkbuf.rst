@@ -32,3 +32,16 @@ chain was made as strong as the k3 chain, which gives 75 ps at ss. The first ck 
 (NAND2 and five inverters, then NAND2 and three) rose 80 to 110 ps after k3 at ss, at or
 after the fall of k1b. ck now comes from a two-stage chain whose NAND2 runs at a higher
 fanout than that of k3, and it rises 37 ps (tt) and 45 ps (ss) after k3 falls.
+
+Leakage in power-down
+---------------------
+
+The pd bench read 21.8 uA at ff against the 10 uA limit (pd, ff, 2026-12-24). The decoder drew
+5.3 uA and the clock buffers 3.8 uA of it. In power-down every dynamic node is precharged, so
+the static inverters after L1 and L2 hold their outputs low with 123 um of PMOS off, and every
+clkbuf output is low with 86 um of output PMOS off. A 0.15 um pfet_01v8 leaks 53 nA/um at ff
+(design/tables/leak.txt). Those PMOS are now pfet_01v8_hvt at the same sizes, which leak
+0.07 nA/um there, and pd reads 1.0 uA at ff, nearly all of it from vdda. The weaker pull-up of
+ck moved its rise from 20 to 66 ps after the fall of k3 at ss, which is still 19 ps ahead of the
+fall of k1b. The decoder bench, now loaded by real drivers, gives errors 0 with droop_pct 2.8 at
+ss and 4.9 at ff (decoder, ss and ff, 2026-12-24).

@@ -29,3 +29,15 @@ The reset of the first synchroniser flop was removed while its clock was still h
 took the edge it had just missed. With en 0.5 ns after the edge the count was 24. Both stay within
 2 + N, so nothing was changed. Note that an Icarus run which holds en low from time zero never
 sees a falling edge on en, so the flops stay unknown until en falls once.
+
+Driver leakage in power-down
+----------------------------
+
+The pd bench read 21.8 uA at ff against the 10 uA limit (pd, ff, 2026-12-24), and the 65
+drivers drew 11.7 uA of it, about 180 nA each. In power-down ck is low, so sb and rb stay
+precharged and both output pull-ups are off, while one of p and n is low. The pull-up and the
+holding PMOS on the low side and the PMOS of the data inverter then see the whole supply, and a
+0.15 um pfet_01v8 leaks 53 nA/um at ff (design/tables/leak.txt). These five PMOS are now
+pfet_01v8_hvt at the same sizes, which leak 0.07 nA/um there. The drivers then draw well under
+0.1 uA, and the cell bench at ss gives t_sw_ns 0.234 (was 0.197) and vc_min_v 0.737 (was
+0.743) (cell, ss, 2026-12-24).

@@ -1,0 +1,114 @@
+# mersteer
+
+mersteer is an 8-bit segmented current-steering DAC hard macro for SKY130. It delivers a
+differential 4 mA full scale into two 50 Ω loads at 300 MS/s, powers down between bursts, and
+wakes in a defined time. The six MSBs are thermometer coded into 63 unary cells of 4 LSB, and the
+two LSBs drive binary cells of 1 and 2 LSB. The decoder is a memoryless pipeline of dynamic gates
+on three clock phases and their complements, a latched driver per cell retimes the decoded code,
+and a cascode NMOS mirror biases the array. A small SystemVerilog sequencer holds the zero code
+during wake-up and raises ready. Every block is hand-written SPICE on the 1.8 V devices of
+sky130_fd_pr, and the sequencer is synthesised to sky130_fd_sc_hd.
+
+```
+ d[7:0] --> decoder: L1 capture --> L2 row/column thermometer --> L3 cell gate --> 65 swdrv --> csarray --> outp, outn
+ force  --/      (k1)                   (k2)                        (k3)          latch on ck    ^   ^
+ ph1..ph3, ph1b..ph3b --> clkbuf (en gates the phases) --> k1..k3, k1b..k3b, ck                 |   |
+ en --> sequencer (SystemVerilog, sky130_fd_sc_hd) --> force, forceb, ready         iref --> bias: vbn, vbc
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+You need the sign-off tool `signoff`, ngspice, Yosys and the sky130A PDK under `$PDK_ROOT`. They
+are on the project's machines; `signoff` is the project's sign-off and is not part of this
+repository. Two commands do all the set-up on a fresh machine.
+
+Run the typical-corner burst, print its figures and draw `doc/burst_tt.png`:
+
+    make burst-tt
+
+Run the tests (the measurement tests, then `signoff run` on every configuration in `signoff/`):
+
+    bash .ci/run
+
+`make burst-tt` installs the Python packages of `requirements.txt`, builds the generated netlists
+and the sequencer, and runs the burst bench at tt. `bash .ci/run` installs what it needs, builds
+everything from source and calls `make test`. The last line of `signoff run` is its verdict. Only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
+which CI prints.
+
+![Burst at the typical corner](doc/burst_tt.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdda | supply | Analog supply, 1.62 to 1.98 V: bias and current cells |
+| vddd | supply | Digital supply, same range: clock buffers, decoder, drivers, sequencer |
+| vss | ground | Common ground |
+| iref | current in | Reference, 502 µA nominal, sunk by the bias; one LSB is iref/32 |
+| ph1, ph2, ph3 | in | Pipeline phases, non-overlapping, each high for T/3 less a 100 ps gap |
+| ph1b, ph2b, ph3b | in | Their complements |
+| d[7:0] | in | Sample code, offset binary, launched at the rise of ph3 and held through ph1 |
+| en | in | Enable, asynchronous; low powers the macro down |
+| ready | out | High once the wake-up count of 22 ph3 periods has passed |
+| outp, outn | current out | Each into 50 Ω returned to vdda; outp carries code × 1 LSB |
+
+## Using the macro
+
+The phases must be running from the rise of en. While en is low they may be held in any state,
+and the reference may stay connected: the bias steers it to ground through its own dump path, so
+you do not need to switch it off. After en rises, the sequencer waits two ph3 periods for its
+synchroniser and then counts 22 more, holding the code at 0x80 (zero differential current). It
+then releases the code and raises ready in the same ph3 period. The code launched on that ph3 rise
+is the first one to reach the output, 4T/3 later.
+
+A code launched at the rise of ph3 is captured in ph1, decoded in ph2 and ph3, and latched at the
+fall of ph3 one period after its launch. The output holds it for one period. The settled value is
+taken at the end of that period, just before the next latch edge. The latch clock couples a short
+spike (about 0.3 ns) into the output every period, whatever the code.
+
+## Design
+
+| Block | File | Contents |
+|---|---|---|
+| bias | `netlist/bias.spice` | Cascode NMOS mirror, 32 LSB diode, vbc branch, dump path and clamps for power-down |
+| csarray | `netlist/csarray.spice` (from `gen_csarray.py`) | 8 × 8 slots of four LSB devices, centre-out order, dummy ring, lvt cascode and switch pair per cell |
+| decoder | `netlist/decoder.spice` (from `gen_decoder.py`) | Three-level dynamic pipeline: L1 capture with force, L2 row and column thermometer, L3 cell gates |
+| swdrv | `netlist/swdrv.spice` | Sense-amplifier flip-flop on ck with a make-before-break NAND output latch |
+| clkbuf | `netlist/clkbuf.spice` | Phase gating by en and the latch clock ck |
+| sequencer | `rtl/sequencer.sv`, `synth/` | Two-flop synchroniser and counter to 22, synthesised to sky130_fd_sc_hd |
+| top | `netlist/mersteer.spice` (from `gen_top.py`) | Connections and estimated wire loads |
+
+Device sizes come from the tables in `design/tables/`, which the scripts in `design/` sweep out
+of ngspice (`make tables`). `doc/design_review.rst` lists the findings of the design review with
+the test or run that covers each, and `doc/failures/` keeps the design failures met so far with
+their cause and fix.
+
+## Benches
+
+| Bench | Contents | Figures |
+|---|---|---|
+| lin | bias and csarray, switch gates at the driver's levels, DC sweep of all 256 codes | dnl_lsb, inl_lsb (endpoint line) |
+| burst | whole macro from power-down: wake-up with 0xFF applied, holds of 0xFF and 0x00, a 64-code pattern, a closing 0xFF hold | code_errors, settle_lsb, t_wake_ns, power_mw |
+| pd | whole macro with en low, phases held, reference connected | idd_ua |
+| decoder | clkbuf, decoder and drivers through all 64 values of d[7:2] and both force levels | errors, droop_pct |
+| cell | bias, csarray and 65 drivers through full-scale steps both ways | vc_min_v, headroom_mv, t_sw_ns |
+| wake | bias and csarray from en | t_vbn_ns |
+| release | whole macro with 0x7F applied through the release of force | cells_max |
+
+The burst measures as follows. The zero level is the last sample of the 0x00 hold and the full
+scale level the last sample of the closing 0xFF hold, and the line through them defines the LSB.
+code_errors counts every pattern sample 1 LSB or more from its level, every sample of the last
+four periods before ready more than 1 LSB from the 0x80 level, every sample that leaves that level
+before ready, and every 0xFF sample after ready more than 0.5 LSB from full scale. Every sample
+counts if ready never rises or if full scale on outp is not positive and within 10 % of 4 mA.
+t_wake_ns runs from en to the last entry of the output into 0.5 LSB of full scale, sought in the
+period of the first sample from which every later sample of the first 0xFF hold stays within that
+band. power_mw is the mean power of vdda and vddd over the pattern, with the 502 µA reference
+counted at vdda.
+
+RECORDS
