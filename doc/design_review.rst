@@ -26,7 +26,7 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        positive and within 10 % of 4 mA.
      - ``tests/test_settling.py`` (swapped, half gain, residue, truncated record) and
        ``burst.code_errors``
-     - STATUS_R1
+     - covered; burst code_errors open at ss
    * - R2
      - Races at phase boundaries discharge held L3 nodes; charge sharing drops a held node inside
        the latch window.
@@ -34,26 +34,26 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - 100 ps phase gaps, feet off before the next level but one precharges, ck in the gap after
        k3, edge-triggered latch, keepers on held nodes.
      - ``decoder`` bench at ss and ff (``errors``, ``droop_pct``)
-     - STATUS_R2
+     - covered (0 errors, droop 2.8 % ss, 4.9 % ff)
    * - R3
      - A full-swing driver crossing collapses the common node of every cell at ss.
      - medium
      - nfet_01v8_lvt switches and cascode, make before break, source device Vov at most 0.35 V.
      - ``cell`` bench at ss (``vc_min_v``, ``headroom_mv``)
-     - STATUS_R3
+     - covered (0.737 V, 152 mV at ss)
    * - R4
      - The wake-up time left out decoder latency and the restart of the phases.
      - high
      - t_wake = (2 + N) T + 4T/3 + 1.5 ns with N = 22; the phases run from the rise of en; the
        burst starts powered down and restarts the phases with en.
      - ``burst.t_wake_ns`` at every corner; the count of ph3 edges comes with the logic bench
-     - STATUS_R4
+     - covered (83.9 to 84.1 ns); ph3 count later
    * - R5
      - The bias line could not settle in its budget with 251 uA on 9.5 pF.
      - medium
      - iref 502 uA, vbn node at most 9 pF, tolerance 0.39 mV, dummy gates on vss.
      - ``wake`` bench at ss (``t_vbn_ns``) and ``burst.t_wake_ns``
-     - STATUS_R5
+     - covered (26.9 ns at ss)
    * - R6
      - A miswired force path or an early ready passes unseen because 0xFF is applied during
        wake-up.
@@ -62,14 +62,14 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        leaves 0x80 before ready.
      - ``tests/test_settling.py`` (unforced wake, early ready), ``burst.code_errors``, and the
        ``decoder`` bench with force high
-     - STATUS_R6
+     - covered
    * - R7
      - A 2,800 MOS burst scaled from an inverter chain takes about 52 minutes a corner.
      - high
      - Shared runs per bench and corner, burst within 25 minutes on one thread, device count cut
        first if slower.
      - Burst CPU time recorded in the README
-     - STATUS_R7
+     - covered (about 14.5 min a corner)
    * - R8
      - The fault that must move a model figure cannot aim at pd.
      - medium
@@ -83,24 +83,28 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - The burst holds 0xFF again at its end and takes full scale there; every 0xFF sample after
        ready more than 0.5 LSB from it counts in code_errors.
      - ``tests/test_settling.py`` (slow bias) and ``burst.code_errors``
-     - STATUS_S1
+     - covered
    * - S2
      - A miswired L3 gate is wrong only at codes the pattern may skip.
      - medium
      - The 64-code pattern holds each value of d[7:2] once, alternating halves, 0x00 next to 0xFF,
        all values of d[1:0]; the decoder bench checks all 64 values.
      - ``tests/test_settling.py`` (pattern rules), ``decoder`` bench
-     - STATUS_S2
+     - covered
    * - S3
      - A late release of force gives one full-scale sample when 0x7F is applied during wake-up.
      - medium
      - force and forceb constrained to arrive before the earliest rise of k1; one release
        simulated at ss with 0x7F applied.
      - ``release`` bench at ss; the flow constraint comes with the flow
-     - STATUS_S3
+     - covered (32.3 cells at ss); flow constraint later
    * - S4
      - The pd bench removed the reference, so the dump path was never tested.
      - medium
      - The pd bench keeps 502 uA on iref and measures only vdda and vddd, terminations included.
      - ``pd.idd_ua`` at every corner
-     - STATUS_S4
+     - covered (1.0 uA at ff)
+
+The figures in the status column come from ``signoff run signoff/mersteer.toml`` of
+2026-12-24 in a clean clone (schematic netlists, with estimated wire loads and no layout). R7's
+CPU time is the burst's own ngspice time on one thread, run alone.

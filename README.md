@@ -18,7 +18,36 @@ sky130_fd_pr, and the sequencer is synthesised to sky130_fd_sc_hd.
 
 ## Results
 
-RESULTS_TABLE
+The table comes from `signoff run signoff/mersteer.toml` in a clean clone on 2026-12-24. Every
+figure is from the schematic netlists with estimated wire loads; no block is drawn yet, so no
+figure is from an extracted layout. Linearity is the worst of 30 mismatch samples at each corner.
+The model rows wait for the model, and the logic and flow rows for the sequencer's own bench and
+flow. `signoff/pending` lists every row that is not met with its figure.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| DNL, all codes, with mismatch | ≤ 0.5 LSB | 0.111 | 0.131 | 0.100 | met |
+| INL, endpoint line, with mismatch | ≤ 0.5 LSB | 0.247 | 0.287 | 0.225 | met |
+| Burst code errors | 0 | 0 | 1 | 0 | met at tt, open at ss |
+| Settled pattern error at 300 MS/s | ≤ 0.5 LSB | 0.062 | 0.586 | 0.024 | open at ss |
+| Wake-up, en to full scale | ≤ 100 ns | 83.9 | 84.1 | 83.9 | met |
+| Wake-up, stretch | ≤ 50 ns | 83.9 | 84.1 | 83.9 | missed (stretch) |
+| Total power at 300 MS/s | ≤ 20 mW | 11.4 | | | met |
+| Power-down current | ≤ 10 µA | 0.008 | 0.002 | 1.00 | met |
+| Model against transistors | ≤ 0.25 LSB RMS | | | | model not built |
+| SFDR near fs/8, model | ≥ 50 dBc | | | | model not built |
+
+The block benches of the design review carry rows of the project's own:
+
+| Row | Limit | Corner | Figure |
+|---|---|---|---|
+| Wrong L3 outputs, 64 values of d[7:2] and force | 0 | ss, ff | 0, 0 |
+| Memory-node droop before it is read | ≤ 10 % | ss, ff | 2.8 %, 4.9 % |
+| Lowest common node through full-scale steps | ≥ 0.72 V | ss | 0.737 V |
+| Source and cascode headroom at full scale | ≥ 0 mV | ss | 152 mV |
+| Latch clock to switch | ≤ 0.4 ns | ss | 0.234 ns |
+| Bias wake-up, vbn within 0.39 mV | ≤ 50 ns | ss | 26.9 ns |
+| Unary cells on through the release of force with 0x7F applied | ≤ 32.5 | ss | 32.3 |
 
 ## Quick start
 
@@ -111,4 +140,14 @@ period of the first sample from which every later sample of the first 0xFF hold 
 band. power_mw is the mean power of vdda and vddd over the pattern, with the 502 µA reference
 counted at vdda.
 
-RECORDS
+## Records
+
+| What | Figure | Run |
+|---|---|---|
+| MOS in the whole macro | 2,642 (bias 69, csarray 596 with 144 dummies, decoder 465, clkbuf 54, swdrv 65 × 17, sequencer 353) | counted from the netlists of 2026-12-24 |
+| Burst CPU time on one thread | 867 s at tt, 858 s at ss, 861 s at ff | `signoff sim` of each corner alone, 2026-12-24 |
+| Burst CPU time inside CI | about 1,017 s a corner, with eight runs sharing the machine | CI run of 2026-12-24 |
+| CI wall time | about 25 minutes on 8 cores (spec check 1,494 s) | `bash .ci/run` in a clean clone, 2026-12-24 |
+
+The architecture budgets the burst at 25 minutes a corner on one thread, and it takes about
+14.5, so nothing was cut. The sequencer is simulated as kit transistors in every bench.
