@@ -25,8 +25,12 @@ reach the output through the drivers. A sample followed by 0x80 reads about 0.2 
 followed by 0x00 in the zero hold, and 0xFF followed by 0x7F reads 0.57 LSB high. A first
 attempt added 5 pF to vbc, and 1.2 pF to vbn as well, on the idea that the bias lines carry the
 disturbance; the figure only moved to 0.48 LSB and the bias overshoot on wake-up grew (see
-below), so the capacitors were not kept. The coupling path inside the driver is not yet found,
-and the row stays in the list of open items with its figure.
+below), so the capacitors were not kept. Two diagnostic runs outside the
+product then replaced the bias lines with ideal sources at their settled ss values: vbc alone
+gave 0.471 LSB and vbc with vbn gave 0.477 LSB (burst bench, ss, scratch copies of csarray,
+2026-12-24). The bias lines therefore carry only about 0.1 LSB of the error, and the rest comes
+from the cells, the drivers or the output network. The path is not yet found, and the row stays
+in the list of open items with its figure.
 
 Bias overshoot on wake-up
 -------------------------
