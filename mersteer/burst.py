@@ -22,7 +22,7 @@ DATA_EDGE_NS = 0.1
 VECTORS = ["v(ready)", "i(vmp)", "i(vmn)", "i(vsa)", "i(vsd)"]
 
 
-def phase_source(name, first_ns, period_ns, high, inverted=False):
+def phase_source(name, first_ns, period_ns, inverted=False):
     width = period_ns / 3 - PHASE_GAP_NS - PHASE_EDGE_NS
     low, peak = ("{vdd}", 0) if inverted else (0, "{vdd}")
     delay = first_ns - PHASE_EDGE_NS / 2
@@ -49,8 +49,8 @@ def stimulus(schedule):
              f"iref 0 iref {REFERENCE_A}", "rref iref 0 100k", "cref iref 0 1p",
              "* Phases restart with en; ph3 rises first"]
     for index, offset in ((1, 1 / 3), (2, 2 / 3), (3, 0)):
-        lines.append(phase_source(f"ph{index}", first + offset * period, period, True))
-        lines.append(phase_source(f"ph{index}b", first + offset * period, period, True, inverted=True))
+        lines.append(phase_source(f"ph{index}", first + offset * period, period))
+        lines.append(phase_source(f"ph{index}b", first + offset * period, period, inverted=True))
     lines.append("* Enable just after the first ph3 rise")
     lines.append(data_source("en", [0, 1], [schedule.en_ns]))
     codes = schedule.codes()
