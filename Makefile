@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-GENERATED = netlist/csarray.spice netlist/decoder.spice netlist/mersteer.spice
+GENERATED = netlist/csarray.spice netlist/decoder.spice netlist/mersteer.spice benches/release.sp
 
 .PHONY: all setup netlists sequencer tables test pytest signoff burst-tt blocks clean
 
@@ -12,13 +12,16 @@ all: netlists sequencer
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# Typed-out netlists
+# Typed-out netlists and decks
 netlists: $(GENERATED)
 
 netlist/%.spice: netlist/gen_%.py
 	$(PYTHON) $<
 
 netlist/mersteer.spice: netlist/gen_top.py
+	$(PYTHON) $<
+
+benches/release.sp: benches/gen_release.py mersteer/burst.py mersteer/pattern.py
 	$(PYTHON) $<
 
 # Sequencer in kit cells
