@@ -34,7 +34,7 @@ def main():
         lines += [f"cpad{side} out{side} 0 0.5p", f"lbond{side} out{side} out{side}_b 1n",
                   f"rload{side} out{side}_b vdda 50", f"cboard{side} out{side}_b vdda 0.5p"]
     cells = "+".join(f"v(xdut.p{k})" for k in range(1, 64))
-    lines += ["", "xdut vdda vddd 0 iref en ph1 ph2 ph3 ph1b ph2b ph3b d7 d6 d5 d4 d3 d2 d1 d0 ready outp outn mersteer", "",
+    lines += ["", "xdut vdda vddd 0 0 iref en ph1 ph2 ph3 ph1b ph2b ph3b d7 d6 d5 d4 d3 d2 d1 d0 ready outp outn mersteer", "",
               "* Count of unary cells steered to outp", f"bcells cells 0 v='({cells})/vdd'", "rcells cells cellsf 1k",
               "* The latch clock couples 50 ps spikes onto every gate; 0.3 ns of filtering keeps whole periods",
               "ccells cellsf 0 0.3p", "",

@@ -58,7 +58,7 @@ lbondn outn outn_b 1n
 rloadn outn_b vdda 50
 cboardn outn_b vdda 0.5p
 
-xdut vdda vddd 0 iref en ph1 ph2 ph3 ph1b ph2b ph3b d7 d6 d5 d4 d3 d2 d1 d0 ready outp outn mersteer
+xdut vdda vddd 0 0 iref en ph1 ph2 ph3 ph1b ph2b ph3b d7 d6 d5 d4 d3 d2 d1 d0 ready outp outn mersteer
 
 * Idle current from a transient, after the nodes have settled
 .save i(vsa) i(vsd)

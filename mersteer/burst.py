@@ -62,7 +62,7 @@ def stimulus(schedule):
     for side in ("p", "n"):
         lines += [f"cpad{side} out{side} 0 0.5p", f"lbond{side} out{side} out{side}_b 1n",
                   f"rload{side} out{side}_b out{side}_r 50", f"vm{side} vdda out{side}_r 0", f"cboard{side} out{side}_b vdda 0.5p"]
-    pins = "vdda vddd 0 iref en ph1 ph2 ph3 ph1b ph2b ph3b " + " ".join(f"d{bit}" for bit in range(7, -1, -1)) + " ready outp outn"
+    pins = "vdda vddd 0 0 iref en ph1 ph2 ph3 ph1b ph2b ph3b " + " ".join(f"d{bit}" for bit in range(7, -1, -1)) + " ready outp outn"
     lines += ["* Macro", f"xdut {pins} mersteer"]
     return lines
 

@@ -1,138 +1,107 @@
 #!/usr/bin/env python3
 # Current cell array netlist
 
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mersteer import placement  # noqa: E402
 
 OUTPUT = Path(__file__).resolve().parent / "csarray.spice"
 
 # LSB source device, 1.07 % sigma(dI/I) at Vov 0.34 V (design/tables/mismatch.txt)
 SOURCE = ("nfet_01v8", 2.1, 1.8)
 
-# Cascode of a 4 LSB cell, gm/ID about 10 at l = 0.5 (design/tables/gmid_nfet_01v8_lvt.txt)
-CASCODE = ("nfet_01v8_lvt", 6.8, 0.5)
+# Half of a unary cell, 2 LSB: cascode at gm/ID about 10 (design/tables/gmid_nfet_01v8_lvt.txt),
+# switch wide enough for a common node above 0.72 V at ss
+HALF_CASCODE = ("nfet_01v8_lvt", 3.4, 0.5)
+HALF_SWITCH = ("nfet_01v8_lvt", 2.6, 0.15)
 
-# Switch of a 4 LSB cell, wide enough to keep the common node above 0.72 V at ss
-SWITCH = ("nfet_01v8_lvt", 4.0, 0.15)
+# One LSB at the centre: the half's devices at half width
+UNIT_CASCODE = ("nfet_01v8_lvt", 1.7, 0.5)
+UNIT_SWITCH = ("nfet_01v8_lvt", 1.3, 0.15)
 
-# Binary cells use the unary cascode and switch at reduced width
-BINARY_WIDTHS = {"b1": (3.4, 2.4), "b0": (1.7, 1.3)}
-
-# Physical row and column of each decoder row and column, centre out
-ORDER = [3, 4, 2, 5, 1, 6, 0, 7]
-
-# Wire estimates at 0.1 fF/um on a 10 x 10 grid of 20 um slots
-WIRES = {"outp": (1800, "eight row buses of 200 um and a 200 um spine"),
-         "outn": (1800, "eight row buses of 200 um and a 200 um spine"),
-         "vbn": (2000, "ten gate rows of 200 um"),
-         "vbc": (1800, "eight cascode gate rows of 200 um and a spine")}
-
-PORTS = (["vbn", "vbc"] + [f"{pin}{k}" for k in range(1, 64) for pin in ("p", "n")]
-         + ["pb1", "nb1", "pb0", "nb0", "outp", "outn", "vdda", "vss"])
+GATES = [f"{pin}{k}" for k in range(1, placement.UNARY_CELLS + 1) for pin in ("p", "n")] + ["pb1", "nb1", "pb0", "nb0"]
+PORTS = ["vbn", "vbc"] + GATES + ["outp", "outn", "vdda", "vssa"]
 
 
-def mos(name, kind, drain, gate, source, width, length, reason):
+def mos(name, device, drain, gate, source, reason):
+    kind, width, length = device
     junction = 0.29 * width
     perimeter = 2 * (width + 0.29)
-    line = (f"X{name} {drain} {gate} {source} vss sky130_fd_pr__{kind} w={width} l={length} "
-            f"ad={junction:.4f} as={junction:.4f} pd={perimeter:.4f} ps={perimeter:.4f}")
-    return f"{line} $ {reason}"
+    return (f"X{name} {drain} {gate} {source} vssa sky130_fd_pr__{kind} w={width} l={length} "
+            f"ad={junction:.4f} as={junction:.4f} pd={perimeter:.4f} ps={perimeter:.4f} $ {reason}")
 
 
-def source_device(name, drain, gate="vbn", reason="LSB device, mismatch.txt"):
-    kind, width, length = SOURCE
-    return mos(name, kind, drain, gate, "vss", width, length, reason)
+def source_device(name, drain, gate="vbn", reason="LSB device"):
+    return mos(name, SOURCE, drain, gate, "vssa", reason)
 
 
-def unary_cell(k, row, column):
-    slot = f"r{row}c{column}"
-    lines = [f"* cell {k} in slot {slot}"]
-    for index in range(4):
-        lines.append(source_device(f"src_{slot}_{index}", f"s{k}"))
-    kind, width, length = CASCODE
-    lines.append(mos(f"cas_{slot}", kind, f"c{k}", "vbc", f"s{k}", width, length, "gm/ID 10 at 4 LSB"))
-    kind, width, length = SWITCH
-    lines.append(mos(f"swp_{slot}", kind, "outp", f"p{k}", f"c{k}", width, length, "common node headroom at ss"))
-    lines.append(mos(f"swn_{slot}", kind, "outn", f"n{k}", f"c{k}", width, length, "matches swp"))
+def half_slot(slot, units):
+    """Two LSB devices of one unary cell with their shared cascode and switch pair."""
+    cell, half = units[0].cell, units[0].half
+    tail, common = f"s{cell}{half}", f"c{cell}{half}"
+    lines = [f"* cell {cell}, half {half}, in slot {slot}"]
+    lines += [source_device(f"src_{slot}_{unit.unit}", tail) for unit in units]
+    lines.append(mos(f"cas_{slot}", HALF_CASCODE, common, "vbc", tail, "gm/ID 10 at 2 LSB"))
+    lines.append(mos(f"swp_{slot}", HALF_SWITCH, "outp", f"p{cell}", common, "common node headroom at ss"))
+    lines.append(mos(f"swn_{slot}", HALF_SWITCH, "outn", f"n{cell}", common, "matches swp"))
     return lines
 
 
-def binary_slot(row, column):
-    slot = f"r{row}c{column}"
-    cascode_kind, _, cascode_length = CASCODE
-    switch_kind, _, switch_length = SWITCH
-    lines = [f"* binary cells and dummy LSB in slot {slot}"]
-    for name, count in (("b1", 2), ("b0", 1)):
-        cascode_width, switch_width = BINARY_WIDTHS[name]
-        for index in range(count):
-            lines.append(source_device(f"src_{slot}_{name}_{index}", f"s{name}"))
-        lines.append(mos(f"cas_{slot}_{name}", cascode_kind, f"c{name}", "vbc", f"s{name}",
-                         cascode_width, cascode_length, "unary cascode scaled to the cell's current"))
-        lines.append(mos(f"swp_{slot}_{name}", switch_kind, "outp", f"p{name}", f"c{name}",
-                         switch_width, switch_length, "unary switch scaled, plus margin for the narrow-width threshold"))
-        lines.append(mos(f"swn_{slot}_{name}", switch_kind, "outn", f"n{name}", f"c{name}",
-                         switch_width, switch_length, "matches swp"))
-
-    # Dummy LSB keeps 4 devices in the slot, its current is dumped into vdda
-    lines.append(source_device(f"src_{slot}_dummy", "sdummy",
-                               reason="completes the slot so that every slot matches"))
-    lines.append(mos(f"cas_{slot}_dummy", cascode_kind, "vdda", "vbc", "sdummy",
-                     BINARY_WIDTHS["b0"][0], cascode_length, "same as the 1 LSB cascode"))
+def centre_slot(slot, units):
+    """Two single LSB devices, each with its own cascode and switch pair."""
+    lines = [f"* centre slot {slot}: " + ", ".join(f"{unit.cell}" for unit in units)]
+    for unit in units:
+        name = f"{slot}_{unit.unit}"
+        if unit.cell == "dummy":
+            lines.append(source_device(f"src_{name}", "sdummy", reason="completes the 256 LSB devices"))
+            lines.append(mos(f"cas_{name}", UNIT_CASCODE, "vdda", "vbc", "sdummy", "dummy current to vdda"))
+            continue
+        tail, common = f"s{unit.cell}{unit.half}", f"c{unit.cell}{unit.half}"
+        lines.append(source_device(f"src_{name}", tail))
+        lines.append(mos(f"cas_{name}", UNIT_CASCODE, common, "vbc", tail, "half cascode at half current"))
+        lines.append(mos(f"swp_{name}", UNIT_SWITCH, "outp", f"p{unit.cell}", common, "half switch at half current"))
+        lines.append(mos(f"swn_{name}", UNIT_SWITCH, "outn", f"n{unit.cell}", common, "matches swp"))
     return lines
 
 
 def dummy_ring():
-    lines = ["* dummy ring, every terminal on vss"]
-    for row in range(-1, 9):
-        for column in range(-1, 9):
-            if 0 <= row < 8 and 0 <= column < 8:
-                continue
-            slot = f"r{row}c{column}".replace("-1", "m1")
-            for index in range(4):
-                lines.append(source_device(f"dum_{slot}_{index}", "vss", gate="vss",
-                                           reason="edge dummy, same as the LSB device"))
-    return lines
+    """Ring of LSB devices around the array, every terminal on vssa."""
+    width = placement.COLUMNS * placement.UNITS_PER_SLOT
+    names = [f"bottom{index}" for index in range(width + 2)] + [f"top{index}" for index in range(width + 2)]
+    names += [f"left{row}" for row in range(placement.ROWS)] + [f"right{row}" for row in range(placement.ROWS)]
+    return ["* dummy ring"] + [source_device(f"dum_{name}", "vssa", gate="vssa", reason="edge dummy") for name in names]
+
+
+def wrap(words, first):
+    lines, current = [], first
+    for word in words:
+        if len(current) + len(word) + 1 > 100:
+            lines.append(current)
+            current = "+"
+        current += " " + word
+    return lines + [current]
 
 
 def main():
     print("writing csarray", flush=True)
-    lines = ["* Current cell array, generated by netlist/gen_csarray.py; do not edit",
+    lines = ["* Current cell array, generated by netlist/gen_csarray.py from mersteer/placement.py; do not edit",
              "",
-             "* The source device is nfet_01v8 w=2.1 l=1.8 for 1.07 % sigma(dI/I) at one LSB and Vov 0.34 V",
-             "* (design/tables/mismatch.txt). Cascodes are nfet_01v8_lvt w=6.8 l=0.5 at gm/ID 10 for 4 LSB",
-             "* (design/tables/gmid_nfet_01v8_lvt.txt), and switches nfet_01v8_lvt w=4 l=0.15, which keep the",
-             "* common node above 0.72 V at ss with the output at 1.42 V.",
+             "* Each unary cell is two halves in slots point-symmetric about the array centre, and each",
+             "* half is two LSB source devices under one cascode and switch pair. The binary cells and the",
+             "* dummy LSB device sit in the two centre slots.",
              ""]
-
-    # Wrap the port list
-    wrapped = []
-    current = ".subckt csarray"
-    for port in PORTS:
-        if len(current) + len(port) + 1 > 100:
-            wrapped.append(current)
-            current = "+"
-        current += " " + port
-    wrapped.append(current)
-    lines += wrapped
+    lines += wrap(PORTS, ".subckt csarray")
     lines.append("")
-
-    # Unary cells by decoder slot
-    for i in range(8):
-        for j in range(8):
-            if i == 0 and j == 0:
-                lines += binary_slot(ORDER[0], ORDER[0])
-            else:
-                lines += unary_cell(8 * i + j, ORDER[i], ORDER[j])
-            lines.append("")
-
+    for (row, column), units in placement.slots().items():
+        slot = f"r{row}c{column}"
+        single = units[0].cell in ("b1", "b0", "dummy")
+        lines += centre_slot(slot, units) if single else half_slot(slot, units)
+        lines.append("")
     lines += dummy_ring()
-    lines.append("")
-
-    # Wire loads
-    lines.append("* estimated wire loads")
-    for net, (length, route) in WIRES.items():
-        lines.append(f"cw_{net} {net} vss {length * 0.1:.0f}f $ 0.1 fF/um over {length} um, {route}")
     lines += [".ends csarray", ""]
-
     OUTPUT.write_text("\n".join(lines))
     count = sum(1 for line in lines if line.startswith("X"))
     print(f"wrote {OUTPUT.name} with {count} MOS")

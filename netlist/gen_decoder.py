@@ -58,7 +58,7 @@ class Netlist:
     def pulldown(self, name, expression, top, bottom, width, why):
         # Expand a series/parallel tree of gate nets between two nodes
         if isinstance(expression, str):
-            self.mos(f"n_{name}", "nfet_01v8", top, expression, bottom, "vss", width, why)
+            self.mos(f"n_{name}", "nfet_01v8", top, expression, bottom, "vssd", width, why)
             return
         kind, terms = expression
         if kind == "p":
@@ -76,16 +76,16 @@ class Netlist:
         self.mos(f"pre_{node}", "pfet_01v8", node, sizes["precharge"], "vddd", "vddd",
                  sizes["pre"], sizes["why_pre"])
         if sizes.get("foot_on_top"):
-            self.mos(f"foot_{node}", "nfet_01v8", node, sizes["clock"], f"f_{node}", "vss",
+            self.mos(f"foot_{node}", "nfet_01v8", node, sizes["clock"], f"f_{node}", "vssd",
                      sizes["foot"], sizes["why_foot"])
-            self.pulldown(node, expression, f"f_{node}", "vss", sizes["logic"], sizes["why_logic"])
+            self.pulldown(node, expression, f"f_{node}", "vssd", sizes["logic"], sizes["why_logic"])
         else:
             self.pulldown(node, expression, node, f"f_{node}", sizes["logic"], sizes["why_logic"])
-            self.mos(f"foot_{node}", "nfet_01v8", f"f_{node}", sizes["clock"], "vss", "vss",
+            self.mos(f"foot_{node}", "nfet_01v8", f"f_{node}", sizes["clock"], "vssd", "vssd",
                      sizes["foot"], sizes["why_foot"])
         wire = WIRE_UM[level]
         if output is None:
-            self.lines.append(f"Cw_{node} {node} vss {wire * 0.1:.1f}f $ estimate, {wire} um at 0.1 fF/um")
+            self.lines.append(f"Cw_{node} {node} vssd {wire * 0.1:.1f}f $ estimate, {wire} um at 0.1 fF/um")
             return
 
         # Buffer the node so the next level never loads it directly
@@ -94,10 +94,10 @@ class Netlist:
         width, why = INVERTERS[level]
         self.mos(f"ip_{node}", "pfet_01v8_hvt", output, node, "vddd", "vddd", 2 * width,
                  why + ", hvt for power-down leakage, which stretches the rise about 1.6x (leak.txt, ion at ss)")
-        self.mos(f"in_{node}", "nfet_01v8", output, node, "vss", "vss", width, why)
+        self.mos(f"in_{node}", "nfet_01v8", output, node, "vssd", "vssd", width, why)
         self.mos(f"keep_{node}", "pfet_01v8", node, output, "vddd", "vddd", KEEPER_W,
                  "weak keeper against charge sharing, long so the stack wins", length=KEEPER_L)
-        self.lines.append(f"Cw_{output} {output} vss {wire * 0.1:.1f}f $ estimate, {wire} um at 0.1 fF/um")
+        self.lines.append(f"Cw_{output} {output} vssd {wire * 0.1:.1f}f $ estimate, {wire} um at 0.1 fF/um")
 
 
 def row_terms(index, bits):
@@ -129,7 +129,7 @@ def build():
     netlist = Netlist()
     cells = [f"l{k}" for k in range(1, 64)]
     ports = (["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "force", "forceb",
-              "k1", "k2", "k3", "k1b", "k2b", "k3b"] + cells + ["lb1", "lb0", "vddd", "vss"])
+              "k1", "k2", "k3", "k1b", "k2b", "k3b"] + cells + ["lb1", "lb0", "vddd", "vssd"])
 
     # Capture level
     netlist.lines.append("* L1 capture, dynamic nodes hold the complement of the forced bits")

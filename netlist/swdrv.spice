@@ -1,9 +1,9 @@
 * Latched switch driver
-.subckt swdrv l ck p n vddd vss
+.subckt swdrv l ck p n vddd vssd
 
 * Data inverter
 * The threshold is skewed low so that an L3 node drooping to about 1.0 V after ck still reads high.
-xinvn lb l vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the PMOS, skews the threshold low
+xinvn lb l vssd vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the PMOS, skews the threshold low
 xinvp lb l vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps the load on l small, hvt because it is off in power-down (leak.txt)
 
 * Precharge set and reset
@@ -13,21 +13,21 @@ xprer rb ck vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * Evaluate on the rise of ck
 * Each stack passes through the other node's lockout, so the first node to fall holds the other
 * high until ck falls. This makes the stage edge-triggered although l droops soon after ck.
-xdats sb lb xs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ delay.txt ss dynamic2 0.84 um, 5 fF falls in 78 ps
-xlcks xs rb foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xdats
-xdatr rb l xr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xdats
-xlckr xr sb foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xdats
-xfoot foot ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ shared by both stacks, 1.5 x the stack width
+xdats sb lb xs vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ delay.txt ss dynamic2 0.84 um, 5 fF falls in 78 ps
+xlcks xs rb foot vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xdats
+xdatr rb l xr vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xdats
+xlckr xr sb foot vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xdats
+xfoot foot ck vssd vssd sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10 $ shared by both stacks, 1.5 x the stack width
 
 * Output latch with make before break
 * Each gate rises at once through its wide PMOS but falls only after the other gate has risen,
 * through a weak long NMOS stack, so both switches conduct through the crossing.
 xpps p sb vddd vddd sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30 $ delay.txt ss inverter 3.36 um, 20 fF rises in 53 ps, about 1.6x that as hvt, which is off in power-down and leaks 700x less at ff (leak.txt)
 xppn p n vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds p high until n is well up
-xnps p sb yp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak and long for a slow fall, swept at ss
-xnpn yp n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnps
+xnps p sb yp vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak and long for a slow fall, swept at ss
+xnpn yp n vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnps
 xpnr n rb vddd vddd sky130_fd_pr__pfet_01v8_hvt w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30 $ as xpps
 xpnp n p vddd vddd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xppn
-xnnr n rb yn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnps
-xnnp yn p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnps
+xnnr n rb yn vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnps
+xnnp yn p vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xnps
 .ends swdrv

@@ -5,9 +5,9 @@ import json
 import re
 import sys
 
-PORTS = ["ph3", "en", "force", "forceb", "ready", "vddd", "vss"]
+PORTS = ["ph3", "en", "force", "forceb", "ready", "vddd", "vssd"]
 RENAME = {"clk": "ph3"}
-SUPPLY = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vss", "VNB": "vss"}
+SUPPLY = {"VPWR": "vddd", "VPB": "vddd", "VGND": "vssd", "VNB": "vssd"}
 
 # The decoder's L1 gates load force and forceb with about 20 fF each.
 OUTPUT_BUFFER = {"force": "sky130_fd_sc_hd__buf_4",
@@ -57,7 +57,7 @@ def main(json_path, kit_path, spice_path):
     lines = []
     for port, cell in OUTPUT_BUFFER.items():
         inner = names[module["ports"][port]["bits"][0]]
-        lines.append(f"Xbuf_{port} {inner} vss vss vddd vddd {port} {cell}")
+        lines.append(f"Xbuf_{port} {inner} vssd vssd vddd vddd {port} {cell}")
 
     def net(bit):
         if bit == "0" or bit == "1":
