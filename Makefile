@@ -2,11 +2,12 @@
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-GENERATED = netlist/csarray.spice netlist/decoder.spice netlist/mersteer.spice benches/release.sp
+GENERATED = netlist/csarray.spice netlist/decoder.spice netlist/mersteer.spice \
+            benches/release.sp benches/lin.sp benches/decoder.sp benches/cell.sp
 
-.PHONY: all setup netlists sequencer tables test pytest signoff burst-tt blocks clean
+.PHONY: all setup netlists sequencer layout tables test pytest signoff burst-tt blocks crossings gradient clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 # Python packages of the measurement code
 setup:
@@ -18,11 +19,23 @@ netlists: $(GENERATED)
 netlist/%.spice: netlist/gen_%.py
 	$(PYTHON) $<
 
+netlist/csarray.spice: netlist/gen_csarray.py mersteer/placement.py
+	$(PYTHON) $<
+
 netlist/mersteer.spice: netlist/gen_top.py
 	$(PYTHON) $<
 
 benches/release.sp: benches/gen_release.py mersteer/burst.py mersteer/pattern.py
 	$(PYTHON) $<
+
+benches/%.sp: benches/gen_%.py
+	$(PYTHON) $<
+
+# Drawn current cell array (built, never committed)
+layout: build/layout/csarray.gds
+
+build/layout/csarray.gds: layout/csarray.py mersteer/placement.py
+	$(PYTHON) layout/csarray.py
 
 # Sequencer in kit cells
 sequencer: build/sequencer/sequencer.spice

@@ -39,10 +39,21 @@ def main():
               "* The latch clock couples 50 ps spikes onto every gate; 0.3 ns of filtering keeps whole periods",
               "ccells cellsf 0 0.3p", "",
               "* A late release would show 63 cells for one period; 0x80 gives 32 and 0x7F 31",
-              ".save v(cellsf) v(ready)", ".tran 20p 115n",
-              ".meas tran t_ready when v(ready)='vdd/2' rise=1",
-              ".meas tran cells_max max v(cellsf) from=30n to=115n",
-              ".meas tran cells_end find v(cellsf) at=114n", ".end"]
+              ".save v(cellsf) v(ready) v(vddd) v(xdut.force) v(xdut.forceb) v(xdut.k1)", ".tran 20p 115n", "",
+              ".control", "run", "let supply = v(vddd)[0]", "let half = supply/2", "let low = supply*0.1", "let high = supply*0.9",
+              "meas tran t_ready when v(ready)=$&half rise=1",
+              "meas tran cells_max max v(cellsf) from=30n to=115n",
+              "meas tran cells_end find v(cellsf) at=114n", "",
+              "* Margin of the force release to the next rise of k1",
+              "* force and forceb change on a ph3 rise, and L1 must not evaluate until both have settled",
+              "* within 10 % of the supply.",
+              "meas tran t_release when v(xdut.force)=$&half fall=1",
+              "meas tran t_force when v(xdut.force)=$&low fall=1",
+              "meas tran t_forceb when v(xdut.forceb)=$&high rise=1",
+              "meas tran t_k1 when v(xdut.k1)=$&half rise=1 td=$&t_release",
+              "let settled = t_force + (t_forceb gt t_force)*(t_forceb - t_force)",
+              "let force_margin_ps = (t_k1 - settled)*1e12",
+              'echo "force_margin_ps = $&force_margin_ps"', ".endc", ".end"]
     target = Path(__file__).with_name("release.sp")
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target}")

@@ -69,12 +69,13 @@ Xk2b_n2 k2b k2b_a vssd vssd sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0
 Cw_k2b k2b vssd 40f $ estimate, 400 um at 0.1 fF/um
 
 * ck, latch clock of the 65 drivers, 65 x 5 fF and wire, about 365 fF
-* The NAND2 runs at fanout 7.5 against 3 in the k3 chain, so ck rises about 30 ps after k3 falls
-* and tracks it over the corners.
+* The NAND2 runs at a higher fanout than the k3 chain's, so ck rises about 27 ps after k3 falls
+* and tracks it over the corners. Its pull-down stack is wider than its pull-up, because only the
+* rise of ck has to be placed: it must come at least 50 ps before k1b falls.
 Xck_na ck_a ph3b vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30 $ input stage at fanout 7.5, the delay that places ck
 Xck_nb ck_a en vddd vddd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30 $ same as the other input
-Xck_nc ck_a ph3b ck_s vssd sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30 $ phase on top, nearest the output, for the faster edge
-Xck_nd ck_s en vssd vssd sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30 $ same as the other input
+Xck_nc ck_a ph3b ck_s vssd sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ 1.5 x the PMOS, places the rise of ck about 27 ps after the fall of k3 and 58 ps before the fall of k1b at ss
+Xck_nd ck_s en vssd vssd sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66 $ same as the other input
 Xck_p1 ck ck_a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=8.4 l=0.15 ad=2.4360 as=2.4360 pd=17.38 ps=17.38 $ 365 fF at fanout 4 (delay.txt inverter 6.72, 200 to 500 fF, per finger pair), four fingers, hvt because it is off in power-down (leak.txt)
 Xck_p2 ck ck_a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=8.4 l=0.15 ad=2.4360 as=2.4360 pd=17.38 ps=17.38 $ next finger
 Xck_p3 ck ck_a vddd vddd sky130_fd_pr__pfet_01v8_hvt w=8.4 l=0.15 ad=2.4360 as=2.4360 pd=17.38 ps=17.38 $ next finger
