@@ -68,9 +68,20 @@ burst-tt: setup all
 
 # Block benches of the design review, at their corners
 blocks: all
-	signoff sim signoff/mersteer.toml decoder --corner ss,ff
-	signoff sim signoff/mersteer.toml cell --corner ss
-	signoff sim signoff/mersteer.toml wake --corner ss,ff
+	signoff sim signoff/mersteer.toml decoder cell wake release --corner ss,ff --samples 0 -j $(JOBS)
 
 clean:
 	rm -rf build
+
+# Shortest bench of each block at the crossings of the specification's ranges (outside CI)
+CROSSINGS = slow_cold,slow_hot,fast_hot_low,ss_passives_low,ff_passives_high
+crossings: all
+	rm -rf build/crossings
+	signoff sim crossings/crossings.toml decoder cell wake release pd --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks
+	signoff sim crossings/crossings.toml lin --corner $(CROSSINGS) --samples 3 -j $(JOBS) --out build/crossings/lin
+	$(PYTHON) -m mersteer.crossings build/crossings/blocks build/crossings/lin > build/crossings/table.rst
+	@echo "crossings: table in build/crossings/table.rst"
+
+# Gradient INL of the drawn arrangement
+gradient: layout
+	$(PYTHON) -m mersteer.gradient
