@@ -26,16 +26,27 @@ Rn vdda loadn 50
 .option reltol=1e-5
 
 .control
-save v(vbn) v(vbc) i(Vdda)
-tran 20p 150n
+save v(vbn) v(vbc) i(Vdda) i(vmp) i(vmn)
+tran 20p 100n
 
 * settle time of vbn
-meas tran vbn_final find v(vbn) at=150n
+meas tran vbn_final find v(vbn) at=100n
 let error = abs(v(vbn) - vbn_final)
 meas tran settled when error=0.39m cross=last
 let t_vbn = (settled - 2.05n) * 1e9
 echo t_vbn_ns = $&t_vbn
 echo vbn_final_v = $&vbn_final
+
+* array current against its settled value
+let iarray = i(vmp) + i(vmn)
+meas tran iarray_final find iarray at=100n
+meas tran iarray_peak max iarray from=2.05n to=100n
+let overshoot = 100 * iarray_peak / iarray_final - 100
+echo overshoot_pct = $&overshoot
+let drift = abs(iarray - iarray_final) / iarray_final
+meas tran unsettled when drift=2m cross=last
+let t_settle = (unsettled - 2.05n) * 1e9
+echo t_settle_ns = $&t_settle
 
 * idle current in power-down
 meas tran idle avg i(Vdda) from=1n to=1.9n

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the
-plan. A second reading of the plan added the cases S1 to S4. Each finding below names the test or
-run that covers it and its status in this tree. Status words: *covered* (the test or run exists
+plan. A second reading of the plan added the cases S1 to S4, and a review of the first working
+circuit added V1 to V7. Each finding below names the test or run that covers it and its status in
+this tree. Status words: *covered* (the test or run exists
 and passes), *open* (it exists and fails, or is listed in ``signoff/pending``), *later* (the part
 that carries it is not built yet, and ``signoff/pending`` lists it).
 
@@ -104,6 +105,63 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - The pd bench keeps 502 uA on iref and measures only vdda and vddd, terminations included.
      - ``pd.idd_ua`` at every corner
      - covered (1.0 uA at ff)
+
+   * - V1
+     - At ss every sample lands on the tail of a glitch that the fall of ck puts on the held
+       side of every driver, so settle read 0.586 LSB and one 0xFF sample counted as an error
+       although both plateaus agreed within 0.1 LSB.
+     - high
+     - FIG_V1_FIX
+     - ``cell`` bench at ss and ff (``glitch_lsb``, row ``cell_glitch``), ``burst.settle_lsb``
+     - FIG_V1_STATUS
+   * - V2
+     - ck rose only 19 ps ahead of the fall of k1b at ss, and no figure would have shown it
+       closing.
+     - medium
+     - The decoder bench prints every pipeline margin. The ck NAND2's pull-down stack was widened
+       from 3.36 to 5.04 um, which moves ck to 27 ps after k3 and 58 ps ahead of k1b at ss.
+     - ``decoder`` bench at ss and ff (rows ``decoder_margin_ck``, ``decoder_margin_l1`` to
+       ``_l3``), ``release.force_margin_ps`` (row ``force_margin``)
+     - FIG_V2_STATUS
+   * - V3
+     - vbc lagged vbn on wake-up, so the array overshot its settled current (3.3 mA against
+       1.95 mA at 0x80 at ss), which held the count at 22.
+     - medium
+     - FIG_V3_FIX
+     - ``wake`` bench at ss and ff (``overshoot_pct``, row ``wake_overshoot``), ``burst.t_wake_ns``
+     - FIG_V3_STATUS
+   * - V4
+     - The cell, decoder and lin decks held 65 driver lines and 130 gate sources with no
+       generator committed.
+     - low
+     - ``benches/gen_cell.py``, ``benches/gen_decoder.py`` and ``benches/gen_lin.py`` write the
+       decks, and CI regenerates every deck and fails on any difference.
+     - ``.ci/run`` (regeneration check)
+     - covered
+   * - V5
+     - One ground served the current sources and the logic, so switching current in the shared
+       return would modulate every cell.
+     - medium
+     - The macro has vssa (bias, csarray) and vssd (clkbuf, decoder, swdrv, sequencer). The
+       drawn array's ground is vssa.
+     - Netlists and the LVS of csarray (port vssa)
+     - covered
+   * - V6
+     - Each cell kept its four devices in one slot, so a linear gradient left every cell with
+       its slot's error.
+     - medium
+     - Each unary cell is two halves in slots point-symmetric about the centre, b1 mirrors its
+       two devices at the centre, and a ring of 84 dummies surrounds the array.
+       ``mersteer/placement.py`` drives both the netlist generator and the layout script.
+     - LVS of csarray against the generated netlist, ``tests/test_gradient.py``
+     - covered
+   * - V7
+     - No figure compared the arrangement with a plain one.
+     - low
+     - ``python3 -m mersteer.gradient`` prints the INL under linear and quadratic gradients for
+       both arrangements (``doc/gradient.rst``).
+     - ``tests/test_gradient.py`` (known answers)
+     - covered (0.0006 LSB against 0.318 LSB for a 1 % vertical gradient)
 
 The figures in the status column come from ``signoff run signoff/mersteer.toml`` of
 2026-12-24 in a clean clone (schematic netlists, with estimated wire loads and no layout). R7's

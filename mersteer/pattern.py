@@ -1,7 +1,10 @@
 """Code schedule of the burst bench"""
 
 import dataclasses
+import re
+from pathlib import Path
 
+SEQUENCER = Path(__file__).resolve().parent.parent / "rtl" / "sequencer.sv"
 PERIOD_NS = 1e3 / 300
 FULL, ZERO, MID = 0xFF, 0x00, 0x80
 HOLD = 8
@@ -29,11 +32,19 @@ def pattern_codes():
     return codes
 
 
+def wake_count(path=SEQUENCER):
+    """The pinned count N of the sequencer, read from its RTL."""
+    match = re.search(r"localparam\s+int\s+N\s*=\s*(\d+)\s*;", path.read_text())
+    if not match:
+        raise ValueError(f"no localparam N in {path}")
+    return int(match.group(1))
+
+
 @dataclasses.dataclass
 class Schedule:
     """Codes launched on successive ph3 rises, from the first rise after power-down."""
 
-    count: int = 22
+    count: int = dataclasses.field(default_factory=wake_count)
     start_ns: float = 5.0
     period_ns: float = PERIOD_NS
     en_delay_ns: float = 0.1

@@ -8,7 +8,7 @@ module sequencer (
   output logic ready
 );
 
-  localparam int N = 22;
+  localparam int N = 10;
   localparam int WIDTH = $clog2(N);
 
   logic en_meta;

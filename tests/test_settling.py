@@ -73,11 +73,12 @@ def test_early_ready_is_counted():
 
 
 def test_slow_bias_after_ready_is_counted():
-    # Full scale within 0.5 LSB only near 100 ns after en, while ready comes at about 82 ns
-    slow = record(SCHEDULE, bias_tau_ns=18)
+    # The bias reaches 0.5 LSB of full scale (ln 510 time constants) 20 ns after ready
+    ready_ns = SCHEDULE.launch_ns(2 + SCHEDULE.count) - SCHEDULE.en_ns
+    slow = record(SCHEDULE, bias_tau_ns=(ready_ns + 20) / np.log(510))
     result = settling.analyse(slow, SCHEDULE)
-    print(f"slow bias: t_wake {result.t_wake_ns:.1f} ns, {result.code_errors} errors")
-    assert result.t_wake_ns > 90
+    print(f"slow bias: ready {ready_ns:.1f} ns, t_wake {result.t_wake_ns:.1f} ns, {result.code_errors} errors")
+    assert result.t_wake_ns > ready_ns + 10
     assert result.code_errors > 0
     assert any("full-scale sample" in reason for reason in result.reasons)
 

@@ -32,3 +32,65 @@ The unary switches are now 4 um wide, which puts c29 at 0.765 V. The 1 LSB switc
 same current density (1 um) left cb0 at 0.725 V, because narrow devices have a higher
 threshold, so the binary switches were widened to 2.4 um and 1.3 um (cb0 0.751 V,
 cb1 0.762 V).
+
+Current overshoot on wake-up
+----------------------------
+
+With en rising, the reference charges vbn at iref over about 8 pF (0.11 V/ns at ss), but
+vbc only rises once vbn has turned on the cbs branch and the PMOS mirror has charged the
+vbc line with 12 LSB. Until then the diode's cascode is off, so no current leaves vbn and
+it runs past its final value, to 1.08 V against 0.93 V at ss. When vbc arrives, the array
+follows the high vbn. The wake bench read 114.6 % of overshoot in the total array current
+at ss (62.6 % at tt, 25.6 % at ff), gone 27.5 ns after en (extracted array, 2026-12-24).
+The bias now has a start-up that charges vbc through the PMOS mirror and vbn beside the
+reference, and releases both before they reach their final values. The notes below are the
+attempts that led to it.
+
+Start-up released by vbc alone
+------------------------------
+
+The first start-up pulled vbp low until vbc passed a plain inverter threshold (0.55 V at
+ss). When vbn then turned on the array's source devices, their source nodes fell from
+vbc minus a threshold to ground and pulled vbc down through the cascodes' gate
+capacitance, to 0.60 V. The array stayed in triode while vbn ramped, and the overshoot was
+still 29.8 % at ss (scratch wake run, schematic array, 2026-12-24). The release is now
+tied to vbn, so the kick holds vbc up until the diode is nearly settled.
+
+Direct PMOS kick on vbc
+-----------------------
+
+A 4 um pfet_01v8 from vdda to vbc charged the line fast but drove it to 1.74 V at ff,
+against 1.45 V final. When the kick stopped, the fall of vbc coupled into vbn through the
+gate-drain capacitance of the array's source devices and pulled it 6 mV low, which cost
+about 9 ns of settling (scratch wake run, ff, 2026-12-24). The kick now pulls vbp through
+a small long nfet_01v8, so the PMOS mirror sets the vbc current and vbc stays within
+0.13 V above its final value at every corner tried.
+
+Sense of vbn too slow for the boost
+-----------------------------------
+
+The first vbn sense was one LSB device against a pfet load of w = 0.42 um, l = 4 um.
+The load works in triode over most of the swing, so the sense node fell over about 1 ns.
+With a 5 um boost the vbn ramp overran the trip and reached 27 mV above final at ff, for
+17.7 % overshoot, and a 3.5 um boost still gave 7.3 % at ff cold and 9.2 % at fs cold
+(scratch wake runs, schematic array, 2026-12-24). A longer load moved nothing, because the
+delay and not the current ratio set the trip. The sense is now two LSB devices against a
+load of l = 2 um, a quarter of the time constant. The trip now follows the current ratio
+and stops the boost 20 to 150 mV below final vbn, and no corner tried overshoots.
+
+Re-enable after a short power-down
+----------------------------------
+
+With en low for 4 ns, the clamps took vbc to 0.04 V but vbn only to 0.6 V. On the next
+rise the vbn sense released the kick after 2 ns, with vbc still at 0.55 V, and the array
+overshot by 54 % at ss (scratch wake run with en pulses, 2026-12-24). A second sense on
+vbc now holds the kick while either line is low. The same run reads 0.8 % overshoot after
+the 4 ns power-down and 0.3 % after a 1 ns one at ss.
+
+Leakage of the boost in power-down
+----------------------------------
+
+The boost and the kick inverter first used pfet_01v8. With vbn clamped to vssa they
+leaked 142 nA and 37 nA at ff 85 C, and the pd bench read 1.18 uA against 1.00 uA
+before (signoff pd, ff, 2026-12-24). Both are now pfet_01v8_hvt, which brings the leakage
+below 0.1 nA, and the boost was widened to keep its current.
