@@ -55,11 +55,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (log in build/logs/$$name.log)"; \
+	  signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/logs/*.log; do echo "== $$log"; cat $$log; done; \
+	exit $$status
 
 # The typical burst with its figures and plot
 burst-tt: setup all
