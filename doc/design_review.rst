@@ -111,7 +111,8 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        side of every driver, so settle read 0.586 LSB and one 0xFF sample counted as an error
        although both plateaus agreed within 0.1 LSB.
      - high
-     - FIG_V1_FIX
+     - A set-reset latch between the sense stage and the output stage of each driver holds the switch
+       gates while the sense nodes precharge, so the fall of ck no longer reaches them.
      - ``cell`` bench at ss and ff (``glitch_lsb``, row ``cell_glitch``), ``burst.settle_lsb``
      - FIG_V1_STATUS
    * - V2
@@ -122,14 +123,16 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        from 3.36 to 5.04 um, which moves ck to 27 ps after k3 and 58 ps ahead of k1b at ss.
      - ``decoder`` bench at ss and ff (rows ``decoder_margin_ck``, ``decoder_margin_l1`` to
        ``_l3``), ``release.force_margin_ps`` (row ``force_margin``)
-     - FIG_V2_STATUS
+     - covered (ck 57.8 ps ahead of k1b at ss, 66.5 ps at ff; force 565 ps ahead of k1 at ss)
    * - V3
      - vbc lagged vbn on wake-up, so the array overshot its settled current (3.3 mA against
        1.95 mA at 0x80 at ss), which held the count at 22.
      - medium
-     - FIG_V3_FIX
+     - A start-up in the bias pulls the PMOS mirror while vbn or vbc is low, and a boost charges vbn
+       beside iref. Both stop short of the final values and turn themselves off. The pinned count
+       is now 10 periods.
      - ``wake`` bench at ss and ff (``overshoot_pct``, row ``wake_overshoot``), ``burst.t_wake_ns``
-     - FIG_V3_STATUS
+     - covered (overshoot 0.002 % at ss, 0 % at ff; vbn settled 15.9 ns after en at ss)
    * - V4
      - The cell, decoder and lin decks held 65 driver lines and 130 gate sources with no
        generator committed.

@@ -38,8 +38,8 @@ Current overshoot on wake-up
 
 With en rising, the reference charges vbn at iref over about 8 pF (0.11 V/ns at ss), but
 vbc only rises once vbn has turned on the cbs branch and the PMOS mirror has charged the
-vbc line with 12 LSB. Until then the diode's cascode is off, so no current leaves vbn and
-it runs past its final value, to 1.08 V against 0.93 V at ss. When vbc arrives, the array
+vbc line with 6 to 10 LSB. Until then the diode's cascode is off, so no current leaves vbn and
+it runs past its final value, to about 1.08 V against 0.93 V at ss. When vbc arrives, the array
 follows the high vbn. The wake bench read 114.6 % of overshoot in the total array current
 at ss (62.6 % at tt, 25.6 % at ff), gone 27.5 ns after en (extracted array, 2026-12-24).
 The bias now has a start-up that charges vbc through the PMOS mirror and vbn beside the
@@ -93,4 +93,5 @@ Leakage of the boost in power-down
 The boost and the kick inverter first used pfet_01v8. With vbn clamped to vssa they
 leaked 142 nA and 37 nA at ff 85 C, and the pd bench read 1.18 uA against 1.00 uA
 before (signoff pd, ff, 2026-12-24). Both are now pfet_01v8_hvt, which brings the leakage
-below 0.1 nA, and the boost was widened to keep its current.
+below 0.1 nA, and the boost was widened to 4.5 um. The pd bench reads 1.01 uA again, of
+which 0.98 uA is vdda and unchanged from before the start-up.

@@ -45,3 +45,14 @@ clkbuf output is low with 86 um of output PMOS off. A 0.15 um pfet_01v8 leaks 53
 ck moved its rise from 20 to 66 ps after the fall of k3 at ss, which is still 19 ps ahead of the
 fall of k1b. The decoder bench, now loaded by real drivers, gives errors 0 with droop_pct 2.8 at
 ss and 4.9 at ff (decoder, ss and ff, 2026-12-24).
+
+Latch clock too close to the L2 precharge
+-----------------------------------------
+
+Once the pipeline margins were printed as figures, ck rose only 19 ps ahead of the fall of
+k1b at ss and 49 ps at ff (decoder bench, ss and ff, 2026-12-24), against the 50 ps that the
+project's rows require. The ck NAND2 ran at a fanout of 7.5 to place ck after k3, and its
+hvt output stage made the rise slower still. The NAND2's pull-down stack was widened from
+3.36 to 5.04 um, which moves only the rise of ck. ck now rises 27 ps after k3 and 58 ps ahead
+of k1b at ss (26 ps and 67 ps at ff), and the other margins are unchanged (decoder bench, ss
+and ff, 2026-12-24).

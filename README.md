@@ -51,7 +51,8 @@ The block benches of the design review carry rows of the project's own:
 
 ## Quick start
 
-You need the sign-off tool `signoff`, ngspice, Yosys and the sky130A PDK under `$PDK_ROOT`. They
+You need the sign-off tool `signoff`, ngspice, Yosys, Magic, netgen, KLayout and the sky130A PDK
+under `$PDK_ROOT`. They
 are on the project's machines; `signoff` is the project's sign-off and is not part of this
 repository. Two commands do all the set-up on a fresh machine.
 
@@ -63,8 +64,8 @@ Run the tests (the measurement tests, then `signoff run` on every configuration 
 
     bash .ci/run
 
-`make burst-tt` installs the Python packages of `requirements.txt`, builds the generated netlists
-and the sequencer, and runs the burst bench at tt. `bash .ci/run` installs what it needs, builds
+`make burst-tt` installs the Python packages of `requirements.txt` (gdstk among them), builds the
+generated netlists and decks, the sequencer and the array's GDS, and runs the burst bench at tt. `bash .ci/run` installs what it needs, builds
 everything from source and calls `make test`. The last line of `signoff run` is its verdict. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
 which CI prints.
@@ -77,13 +78,14 @@ which CI prints.
 |---|---|---|
 | vdda | supply | Analog supply, 1.62 to 1.98 V: bias and current cells |
 | vddd | supply | Digital supply, same range: clock buffers, decoder, drivers, sequencer |
-| vss | ground | Common ground |
+| vssa | ground | Analog ground: bias and current cells |
+| vssd | ground | Digital ground: clock buffers, decoder, drivers, sequencer; join it to vssa outside the macro at one point |
 | iref | current in | Reference, 502 µA nominal, sunk by the bias; one LSB is iref/32 |
 | ph1, ph2, ph3 | in | Pipeline phases, non-overlapping, each high for T/3 less a 100 ps gap |
 | ph1b, ph2b, ph3b | in | Their complements |
 | d[7:0] | in | Sample code, offset binary, launched at the rise of ph3 and held through ph1 |
 | en | in | Enable, asynchronous; low powers the macro down |
-| ready | out | High once the wake-up count of 22 ph3 periods has passed |
+| ready | out | High once the wake-up count of 10 ph3 periods has passed |
 | outp, outn | current out | Each into 50 Ω returned to vdda; outp carries code × 1 LSB |
 
 ## Using the macro
@@ -91,31 +93,34 @@ which CI prints.
 The phases must be running from the rise of en. While en is low they may be held in any state,
 and the reference may stay connected: the bias steers it to ground through its own dump path, so
 you do not need to switch it off. After en rises, the sequencer waits two ph3 periods for its
-synchroniser and then counts 22 more, holding the code at 0x80 (zero differential current). It
+synchroniser and then counts 10 more, holding the code at 0x80 (zero differential current). It
 then releases the code and raises ready in the same ph3 period. The code launched on that ph3 rise
 is the first one to reach the output, 4T/3 later.
 
 A code launched at the rise of ph3 is captured in ph1, decoded in ph2 and ph3, and latched at the
 fall of ph3 one period after its launch. The output holds it for one period. The settled value is
-taken at the end of that period, just before the next latch edge. The latch clock couples a short
-spike (about 0.3 ns) into the output every period, whatever the code.
+taken at the end of that period, just before the next latch edge. The drivers' set-reset latches
+hold the switch gates while the sense stages precharge, so the held output stays quiet through the
+fall of the latch clock.
 
 ## Design
 
 | Block | File | Contents |
 |---|---|---|
-| bias | `netlist/bias.spice` | Cascode NMOS mirror, 32 LSB diode, vbc branch, dump path and clamps for power-down |
-| csarray | `netlist/csarray.spice` (from `gen_csarray.py`) | 8 × 8 slots of four LSB devices, centre-out order, dummy ring, lvt cascode and switch pair per cell |
+| bias | `netlist/bias.spice` | Cascode NMOS mirror, 32 LSB diode, vbc branch, dump path and clamps for power-down, and a start-up that brings vbc up with vbn |
+| csarray | `netlist/csarray.spice` (from `gen_csarray.py`), `layout/csarray.py` | 8 × 16 slots of two LSB devices; each unary cell is two halves in slots point-symmetric about the centre, each with its own lvt cascode and switch pair; binary cells at the centre; ring of 84 dummies. Drawn with gdstk, 111.6 × 94.2 µm |
 | decoder | `netlist/decoder.spice` (from `gen_decoder.py`) | Three-level dynamic pipeline: L1 capture with force, L2 row and column thermometer, L3 cell gates |
-| swdrv | `netlist/swdrv.spice` | Sense-amplifier flip-flop on ck with a make-before-break NAND output latch |
+| swdrv | `netlist/swdrv.spice` | Sense-amplifier flip-flop on ck, a set-reset latch that holds through the precharge, and a make-before-break output latch |
 | clkbuf | `netlist/clkbuf.spice` | Phase gating by en and the latch clock ck |
-| sequencer | `rtl/sequencer.sv`, `synth/` | Two-flop synchroniser and counter to 22, synthesised to sky130_fd_sc_hd |
-| top | `netlist/mersteer.spice` (from `gen_top.py`) | Connections and estimated wire loads |
+| sequencer | `rtl/sequencer.sv`, `synth/` | Two-flop synchroniser and counter to 10, synthesised to sky130_fd_sc_hd |
+| top | `netlist/mersteer.spice` (from `gen_top.py`) | Connections and estimated wire loads outside the array |
 
 Device sizes come from the tables in `design/tables/`, which the scripts in `design/` sweep out
 of ngspice (`make tables`). `doc/design_review.rst` lists the findings of the design review with
 the test or run that covers each, and `doc/failures/` keeps the design failures met so far with
-their cause and fix.
+their cause and fix. `mersteer/placement.py` places the cells, and both the netlist generator and
+the layout script read it. `doc/gradient.rst` compares the arrangement with a plain one under
+gradients (`make gradient`), and `doc/csarray_layout.png` shows the drawn array.
 
 ## Benches
 
@@ -124,10 +129,10 @@ their cause and fix.
 | lin | bias and csarray, switch gates at the driver's levels, DC sweep of all 256 codes | dnl_lsb, inl_lsb (endpoint line) |
 | burst | whole macro from power-down: wake-up with 0xFF applied, holds of 0xFF and 0x00, a 64-code pattern, a closing 0xFF hold | code_errors, settle_lsb, t_wake_ns, power_mw |
 | pd | whole macro with en low, phases held, reference connected | idd_ua |
-| decoder | clkbuf, decoder and drivers through all 64 values of d[7:2] and both force levels | errors, droop_pct |
-| cell | bias, csarray and 65 drivers through full-scale steps both ways | vc_min_v, headroom_mv, t_sw_ns |
-| wake | bias and csarray from en | t_vbn_ns |
-| release | whole macro with 0x7F applied through the release of force | cells_max |
+| decoder | clkbuf, decoder and drivers through all 64 values of d[7:2] and both force levels | errors, droop_pct, margin_ck_k1b_ps, margin_l1_ps to margin_l3_ps |
+| cell | bias, csarray and 65 drivers through full-scale steps both ways and held codes | vc_min_v, headroom_mv, t_sw_ns, glitch_lsb |
+| wake | bias and csarray from en | t_vbn_ns, overshoot_pct, t_settle_ns |
+| release | whole macro with 0x7F applied through the release of force | cells_max, force_margin_ps |
 
 The burst measures as follows. The zero level is the last sample of the 0x00 hold and the full
 scale level the last sample of the closing 0xFF hold, and the line through them defines the LSB.
