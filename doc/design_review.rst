@@ -114,7 +114,7 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - A set-reset latch between the sense stage and the output stage of each driver holds the switch
        gates while the sense nodes precharge, so the fall of ck no longer reaches them.
      - ``cell`` bench at ss and ff (``glitch_lsb``, row ``cell_glitch``), ``burst.settle_lsb``
-     - FIG_V1_STATUS
+     - covered (glitch 0.0018 LSB at ss; burst settle 0.014, 0.016 and 0.016 LSB at tt, ss and ff, no code errors)
    * - V2
      - ck rose only 19 ps ahead of the fall of k1b at ss, and no figure would have shown it
        closing.

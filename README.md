@@ -18,22 +18,23 @@ sky130_fd_pr, and the sequencer is synthesised to sky130_fd_sc_hd.
 
 ## Results
 
-The table comes from `signoff run signoff/mersteer.toml` in a clean clone on 2026-12-24. Every
-figure is from the schematic netlists with estimated wire loads; no block is drawn yet, so no
-figure is from an extracted layout. Linearity is the worst of 30 mismatch samples at each corner.
-The model rows wait for the model, and the logic and flow rows for the sequencer's own bench and
-flow. `signoff/pending` lists every row that is not met with its figure.
+The table comes from `signoff run signoff/mersteer.toml` in a clean clone of commit 2f1cd37 on
+2026-12-24. The current array is its extracted layout (capacitance only) in every bench that holds
+it. The other blocks are schematic netlists with estimated wire loads. Linearity is the worst of 30
+mismatch samples at each corner. The model rows wait for the model, and the logic and flow rows
+for the sequencer's own bench and flow. `signoff/pending` lists every row that is not met with its
+figure.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| DNL, all codes, with mismatch | ≤ 0.5 LSB | 0.111 | 0.131 | 0.100 | met |
-| INL, endpoint line, with mismatch | ≤ 0.5 LSB | 0.247 | 0.287 | 0.225 | met |
-| Burst code errors | 0 | 0 | 1 | 0 | met at tt, open at ss |
-| Settled pattern error at 300 MS/s | ≤ 0.5 LSB | 0.062 | 0.586 | 0.024 | open at ss |
-| Wake-up, en to full scale | ≤ 100 ns | 83.9 | 84.1 | 83.9 | met |
-| Wake-up, stretch | ≤ 50 ns | 83.9 | 84.1 | 83.9 | missed (stretch) |
-| Total power at 300 MS/s | ≤ 20 mW | 11.4 | | | met |
-| Power-down current | ≤ 10 µA | 0.008 | 0.002 | 1.00 | met |
+| DNL, all codes, with mismatch | ≤ 0.5 LSB | 0.100 | 0.114 | 0.092 | met |
+| INL, endpoint line, with mismatch | ≤ 0.5 LSB | 0.288 | 0.338 | 0.260 | met |
+| Burst code errors | 0 | 0 | 0 | 0 | met |
+| Settled pattern error at 300 MS/s | ≤ 0.5 LSB | 0.014 | 0.016 | 0.016 | met |
+| Wake-up, en to full scale | ≤ 100 ns | 41.9 | 42.2 | 42.3 | met |
+| Wake-up, stretch | ≤ 50 ns | 41.9 | 42.2 | 42.3 | met (stretch) |
+| Total power at 300 MS/s | ≤ 20 mW | 12.7 | | | met |
+| Power-down current | ≤ 10 µA | 0.008 | 0.057 | 1.01 | met |
 | Model against transistors | ≤ 0.25 LSB RMS | | | | model not built |
 | SFDR near fs/8, model | ≥ 50 dBc | | | | model not built |
 
@@ -43,11 +44,19 @@ The block benches of the design review carry rows of the project's own:
 |---|---|---|---|
 | Wrong L3 outputs, 64 values of d[7:2] and force | 0 | ss, ff | 0, 0 |
 | Memory-node droop before it is read | ≤ 10 % | ss, ff | 2.8 %, 4.9 % |
-| Lowest common node through full-scale steps | ≥ 0.72 V | ss | 0.737 V |
+| ck ahead of the fall of k1b | ≥ 50 ps | ss, ff | 57.8 ps, 66.5 ps |
+| Each foot off ahead of the precharge it reads (worst, L2) | ≥ 50 ps | ss, ff | 75.3 ps, 80.2 ps |
+| force and forceb settled ahead of k1 | ≥ 50 ps | ss, ff | 565 ps, 862 ps |
+| Lowest common node through full-scale steps | ≥ 0.72 V | ss | 0.727 V |
+| The same, 10 mismatch samples | ≥ 0.72 V | ss | 0.707 V (3 of 10 below, open) |
 | Source and cascode headroom at full scale | ≥ 0 mV | ss | 152 mV |
-| Latch clock to switch | ≤ 0.4 ns | ss | 0.234 ns |
-| Bias wake-up, vbn within 0.39 mV | ≤ 50 ns | ss | 26.9 ns |
-| Unary cells on through the release of force with 0x7F applied | ≤ 32.5 | ss | 32.3 |
+| Latch clock to switch, nominal and 10 mismatch samples | ≤ 0.4 ns | ss | 0.336 ns, 0.344 ns |
+| Held output at the sample instant, ck running | ≤ 0.1 LSB | ss, ff | 0.0018 LSB, 0.0010 LSB |
+| Bias wake-up, vbn within 0.39 mV | ≤ 50 ns | ss | 16.3 ns |
+| Array current above its settled value on wake-up | ≤ 10 % | ss, ff | 0.003 %, 0 % |
+| Unary cells on through the release of force with 0x7F applied, nominal and 10 samples | ≤ 32.5 | ss | 32.13, 32.13 |
+
+These figures come from the same run as the table above.
 
 ## Quick start
 
@@ -149,10 +158,10 @@ counted at vdda.
 
 | What | Figure | Run |
 |---|---|---|
-| MOS in the whole macro | 2,642 (bias 69, csarray 596 with 144 dummies, decoder 465, clkbuf 54, swdrv 65 × 17, sequencer 353) | counted from the netlists of 2026-12-24 |
-| Burst CPU time on one thread | 867 s at tt, 858 s at ss, 861 s at ff | `signoff sim` of each corner alone, 2026-12-24 |
-| Burst CPU time inside CI | about 1,017 s a corner, with eight runs sharing the machine | CI run of 2026-12-24 |
-| CI wall time | about 25 minutes on 8 cores (spec check 1,494 s) | `bash .ci/run` in a clean clone, 2026-12-24 |
+| MOS in the whole macro | 3,525 (bias 88, csarray 728 with 84 dummies, decoder 465, clkbuf 54, swdrv 65 × 29, sequencer 305) | counted from the netlists of commit d2ced57 |
+| Burst CPU time on one thread | 1,278 s at tt with the extracted array, while other runs shared the machine | `signoff sim` at tt, 2026-12-24 (before the shielded array and the new driver) |
+| CI wall time | about 55 minutes on 8 cores, with the two configurations side by side (mersteer spec check 3,014 s) | `bash .ci/run` in a clean clone of commit 2f1cd37, 2026-12-24 |
 
-The architecture budgets the burst at 25 minutes a corner on one thread, and it takes about
-14.5, so nothing was cut. The sequencer is simulated as kit transistors in every bench.
+The burst's CPU time on one thread with the final netlists was not measured alone. CI runs past
+the 30 minutes it aims at, mostly because the 30-sample lin bench runs in both configurations;
+nothing has been cut yet. The sequencer is simulated as kit transistors in every bench.
