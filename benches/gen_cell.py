@@ -33,6 +33,12 @@ CK_WIRE_FF = 90
 HALVES = ["1a", "1b", "29a", "29b", "63a", "63b", "b1a", "b1b", "b0a"]
 TIMED = "29"
 
+# The quiet stretch of each period goes in steps of up to 40 ps. The timed gate crosses its level
+# near the top of its swing, where the default trtol of 7 lets the steps grow long enough for the
+# linear reading between them to place the crossing 7.5 ps late, so trtol=1 keeps them short there.
+LARGEST_STEP_PS = 40
+TRTOL = 1
+
 
 def ck_ns(index):
     return FIRST_CK_NS + index * PERIOD_NS
@@ -118,7 +124,7 @@ def circuit():
     saves += [probe(f"src{half}", "nfet_01v8", "vdsat") for half in HALVES]
     saves += [probe(f"cas{half}", "nfet_01v8_lvt", "vdsat") for half in HALVES]
     lines += [""] + [".save " + " ".join(saves[start:start + 4]) for start in range(0, len(saves), 4)]
-    lines.append(f".tran 10p {ns(ck_ns(OFF_STEP) + STOP_AFTER_NS)}")
+    lines += [f".option trtol={TRTOL}", f".tran 10p {ns(ck_ns(OFF_STEP) + STOP_AFTER_NS)} 0 {LARGEST_STEP_PS}p"]
     return lines
 
 
@@ -191,7 +197,7 @@ def control():
         lines += step() + [""]
     for figure in ("vc_min_v", "headroom_mv", "t_sw_ns", "glitch_lsb", "glitch_peak_lsb", "lsb_ua", "e_toggle_fj"):
         lines.append(f'echo "{figure} = $&{figure}"')
-    return lines + [".endc", ".end"]
+    return lines + ["", "* CPU of this run, for the cost table", "shell python3 $ROOT/mersteer/cpu.py", ".endc", ".end"]
 
 
 def main():

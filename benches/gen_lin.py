@@ -27,19 +27,29 @@ Rp vdda loadp 50
 Rn vdda loadn 50
 """
 
-# Under the kit's HSPICE compatibility (ngbehavior=hsa, set by signoff), ngspice solves every
-# point of a .dc sweep as a fresh operating point, which fails its direct Newton iteration and
-# falls back to gmin stepping at most codes (about 85 s a sweep). Three spice3 gmin steps without
-# the direct iteration find each point in two thirds of that time, and give the same levels within
-# 1e-8 LSB (ss mismatch sample 1, 2026-12-24). reltol=1e-4 reads every level within 1e-6 LSB of
-# a sweep at 1e-6.
+# Under the kit's HSPICE compatibility (ngbehavior=hsa, set by signoff's start-up file), ngspice
+# solves every point of a .dc sweep as a fresh operating point, about 75 Newton iterations a code
+# through gmin stepping. Clearing ngbehavior and sourcing an empty file resets ngspice's
+# compatibility flags once the kit has been read, so each code starts from the one before and
+# takes about 9 iterations. The first code still starts cold and needs about 190, within itl2,
+# and gmin stepping without the direct iteration stays the fallback for a code that fails.
+# Bypass skips the devices whose terminals did not move, which halves the load time. The levels
+# match the fresh sweep within 1e-10 A (ss samples 1 to 3, tt and ff sample 1), and reltol=1e-4
+# reads every level within 1e-6 LSB of a sweep at 1e-6.
 CONTROL = """
-.option reltol=1e-4 itl2=400 noopiter gminsteps=3
+.option reltol=1e-4 itl2=400 noopiter gminsteps=3 bypass=1
 
 .control
+* continue the sweep from each code
+unset ngbehavior
+source /dev/null
+
 save i(vmp) i(vmn)
 dc Vcode 0 255 1
 wrdata lin.dat i(vmp) i(vmn)
+
+* CPU of this run, for the cost table
+shell python3 $ROOT/mersteer/cpu.py
 .endc
 .end
 """

@@ -62,8 +62,14 @@ xdut vdda vddd 0 0 iref en ph1 ph2 ph3 ph1b ph2b ph3b d7 d6 d5 d4 d3 d2 d1 d0 re
 
 * Idle current from a transient, after the nodes have settled
 .save i(vsa) i(vsd)
-.tran 1n 400n
-.meas tran ia avg i(vsa) from=300n to=400n
-.meas tran id avg i(vsd) from=300n to=400n
-.meas tran idd_ua param='-(ia+id)*1e6'
+.control
+tran 1n 400n
+meas tran ia avg i(vsa) from=300n to=400n
+meas tran id avg i(vsd) from=300n to=400n
+let idd = -(ia + id) * 1e6
+echo idd_ua = $&idd
+
+* CPU of this run, for the cost table
+shell python3 $ROOT/mersteer/cpu.py
+.endc
 .end

@@ -52,5 +52,8 @@ echo t_settle_ns = $&t_settle
 meas tran idle avg i(Vdda) from=1n to=1.9n
 let idd_off = -idle * 1e6
 echo idd_off_ua = $&idd_off
+
+* CPU of this run, for the cost table
+shell python3 $ROOT/mersteer/cpu.py
 .endc
 .end

@@ -165,12 +165,16 @@ carries mid-scale current while the bias settles. When the count ends, force is 
 is asserted on the same ph3 edge. The code launched on that edge is the first to reach the output,
 4T/3 later.
 
-ready is therefore asserted at most (2 + N) T = 40 ns after en at 300 MS/s, plus the delay of a
-flop, and the output reaches the applied code 4T/3 and one settling time after that. The wake-up
-rows in the results table run from en to the output within 0.5 LSB of full scale, with 0xFF
-applied. In that testbench en rises 0.1 ns after a ph3 edge at the pins, and ready rises 11 periods
-after that edge, so the synchroniser took en on the same edge. Allow one more period (3.3 ns) for
-an en that just misses an edge.
+ready is asserted on the twelfth rise of ph3 after the one that precedes en, whatever the
+alignment of en: the synchroniser passes en on the second rise after it, and the count takes ten
+more. If en comes a time δ after a rise of ph3, ready therefore follows en by (2 + N) T − δ plus
+the delay of a flop, at most 40 ns at 300 MS/s, and the output reaches the applied code 4T/3 and
+one settling time after that. The longest wake-up belongs to an en that comes just after a rise
+of ph3. The wake-up rows in the results table run from en to the output within 0.5 LSB of full
+scale, with 0xFF applied, and in that testbench en rises 0.1 ns after a rise of ph3 at the pins.
+The worst case over every alignment of en is therefore at most 0.1 ns longer than the figure in
+the table. The logic testbench checks the count of ph3 edges from en to the release of force at
+several alignments of en.
 
 Power-down
 ----------

@@ -96,15 +96,28 @@ def measure(folder, schedule, vdd):
     time_ns = time * 1e9
     keep = np.concatenate([[True], np.diff(time_ns) > 0])
     time_ns, ready, outp, outn, analog, digital = (array[keep] for array in (time_ns, ready, outp, outn, analog, digital))
-    result = settling.analyse(settling.Burst(time_ns, outp, outn, ready, vdd), schedule)
+    burst = settling.Burst(time_ns, outp, outn, ready, vdd)
+    result = settling.analyse(burst, schedule)
     pattern = schedule.spans()["pattern"]
     start = settling.sample_ns(schedule, pattern[0]) - schedule.period_ns
     power = power_mw(time_ns, digital, analog, vdd, start, settling.sample_ns(schedule, pattern[-1]))
-    return result, power
+    return result, power, burst
 
 
-def model_errors(folder, schedule, result, params=None):
-    """Model against transistors at the settled samples of the pattern, in LSB of the transistor record."""
+def whole_periods(schedule, wave, burst, lsb_a):
+    """Model against transistors at every written point of the pattern's periods, in LSB."""
+    pattern = schedule.spans()["pattern"]
+    start = settling.sample_ns(schedule, pattern[0]) - schedule.period_ns
+    stop = settling.sample_ns(schedule, pattern[-1])
+    inside = (wave.time_ns > start) & (wave.time_ns <= stop + 1e-6)
+    if inside.sum() < len(pattern):
+        raise RecordError("the model output does not cover the pattern")
+    model_a = (wave.outp - wave.outn)[inside]
+    return (model_a - burst.differential(wave.time_ns[inside])) / lsb_a
+
+
+def model_errors(folder, schedule, result, burst, params=None):
+    """Model against transistors at the settled samples of the pattern and over its whole periods, in LSB of the transistor record."""
     work = folder / "model"
     if params is None:
         header = os.environ.get("SIGNOFF_HEADER", str(folder / "header.spice"))
@@ -115,11 +128,13 @@ def model_errors(folder, schedule, result, params=None):
     points = 8
     offset = (settling.SAMPLE_AFTER_PERIODS * period - settling.SAMPLE_EARLY_NS) % (period / points)
     print(f"burst: model run of {len(schedule.codes())} codes", flush=True)
-    wave, _ = model.run(work, schedule.codes(), params, period_ns=period, start_ns=schedule.start_ns, en_ns=schedule.en_ns,
-                        points=points, offset_ns=offset)
+    wave, cpu = model.run(work, schedule.codes(), params, period_ns=period, start_ns=schedule.start_ns, en_ns=schedule.en_ns,
+                          points=points, offset_ns=offset)
+    print(f"model_cpu_s = {cpu:.1f}")
     pattern = np.array(schedule.spans()["pattern"])
     index = wave.at([settling.sample_ns(schedule, sample) for sample in pattern])
-    return ((wave.outp - wave.outn)[index] - result.samples[pattern]) / result.lsb_a
+    settled = ((wave.outp - wave.outn)[index] - result.samples[pattern]) / result.lsb_a
+    return settled, whole_periods(schedule, wave, burst, result.lsb_a)
 
 
 def main(argv=None):
@@ -136,8 +151,8 @@ def main(argv=None):
             folder = Path(os.environ["SIGNOFF_DIR"])
             cpu = simulate(schedule, folder)
             print(f"cpu_s = {cpu:.1f}")
-        result, power = measure(folder, schedule, vdd)
-        errors = model_errors(folder, schedule, result, args.params)
+        result, power, burst = measure(folder, schedule, vdd)
+        errors, periods = model_errors(folder, schedule, result, burst, args.params)
     except (RecordError, KeyError, fit.FitError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -150,6 +165,7 @@ def main(argv=None):
     print(f"lsb_ua = {result.lsb_a / 2 * 1e6:.4f}")
     print(f"model_rms_lsb = {np.sqrt(np.mean(errors ** 2)):.4f}")
     print(f"model_max_lsb = {np.max(np.abs(errors)):.4f}")
+    print(f"model_periods_rms_lsb = {np.sqrt(np.mean(periods ** 2)):.4f}")
     return 0
 
 

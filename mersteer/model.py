@@ -2,9 +2,9 @@
 
 import dataclasses
 import math
+import resource
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
@@ -79,7 +79,7 @@ def read_output(path, expected=None):
 
 
 def run(folder, codes, params, period_ns=1e3 / 300, start_ns=5.0, en_ns=None, points=8, offset_ns=0.0, extra=3):
-    """Run the model on codes launched on successive ph3 rises from start_ns; return its waveform and seconds."""
+    """Run the model on codes launched on successive ph3 rises from start_ns; return its waveform and CPU seconds."""
     folder = Path(folder).resolve()
     executable = compile_model(folder)
     codes_path = folder / "model_codes.txt"
@@ -91,9 +91,10 @@ def run(folder, codes, params, period_ns=1e3 / 300, start_ns=5.0, en_ns=None, po
     arguments = [tool("vvp"), "-n", str(executable), f"+mersteer_dac_params={Path(params).resolve()}", f"+codes={codes_path}",
                  f"+out={out_path}", f"+period_ns={period_ns:.9f}", f"+start_ns={start_ns:.9f}", f"+en_ns={en_ns:.9f}",
                  f"+points={points}", f"+offset_ns={offset_ns:.9f}", f"+extra={extra}"]
-    began = time.monotonic()
+    began = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
-    seconds = time.monotonic() - began
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = ended.ru_utime + ended.ru_stime - began.ru_utime - began.ru_stime
     text = done.stdout + done.stderr
     if done.returncode or "FATAL" in text or "ERROR" in text:
         raise ModelError(f"vvp failed (exit {done.returncode}): {text.strip()[:400]}")

@@ -48,7 +48,7 @@ def play(folder, params):
     print(f"sfdr: model on {len(codes)} periods at {POINTS} points a period", flush=True)
     waveform, seconds = model.run(folder, codes, params, period_ns=schedule.period_ns, start_ns=schedule.start_ns,
                                   en_ns=schedule.en_ns, points=POINTS)
-    print(f"sfdr: model took {seconds:.1f} s", flush=True)
+    print(f"model_cpu_s = {seconds:.1f}", flush=True)
     return record(waveform, schedule, len(preamble))
 
 

@@ -67,6 +67,15 @@ def points_per_period(time, rate_hz=RATE_HZ):
     return int(round(points))
 
 
+def one_sided_power(current):
+    """One-sided power of each bin of a real record, from DC to half its sample rate."""
+    power = np.abs(np.fft.rfft(current)) ** 2
+    power[1:] *= 2
+    if len(current) % 2 == 0:
+        power[-1] /= 2
+    return power
+
+
 def measure(current, points, rate_hz=RATE_HZ, periods=PERIODS, cycles=CYCLES):
     """SFDR in dBc, SNDR in dB and the worst spur's frequency in Hz, from DC (excluded) to fs/2."""
     current = np.asarray(current, dtype=float)
@@ -80,11 +89,7 @@ def measure(current, points, rate_hz=RATE_HZ, periods=PERIODS, cycles=CYCLES):
         raise RecordError(f"{cycles} tone cycles in {periods} periods leave no room for the leakage check below fs/2")
 
     # Take the one-sided power per bin up to fs/2
-    spectrum = np.abs(np.fft.rfft(current)) ** 2
-    spectrum[1:] *= 2
-    if len(current) % 2 == 0:
-        spectrum[-1] /= 2
-    band = spectrum[: periods // 2 + 1]
+    band = one_sided_power(current)[: periods // 2 + 1]
     band[0] = 0.0
 
     # Check the carrier sits alone in its bin

@@ -227,25 +227,30 @@ module mersteer_dac #(
     end
   end
 
-  // Output on the fixed time step
+  // Output of one side at the present time. A reader that samples at its own instants (the
+  // runner) calls this instead of reading outp and outn, which are only as fresh as STEP_NS.
+  function automatic real present(bit positive);
+    real total, local_ns;
+    total = positive ? level_p : level_n;
+    for (int k = 0; k < EVENTS; k++) begin
+      local_ns = $realtime - edge_ns[k] - t_delay_ns;
+      if (local_ns > quiet_ns) continue;
+      if (positive) total += -step_p[k] * remainder(local_ns) + area_p[k] * 1.0e-6 * triangle(local_ns);
+      else total += -step_n[k] * remainder(local_ns) + area_n[k] * 1.0e-6 * triangle(local_ns);
+    end
+    return total;
+  endfunction
+
+  // Continuous outputs on the fixed time step, none when STEP_NS is zero
   initial begin
     outp = 0.0;
     outn = 0.0;
-    forever begin
-      real sum_p, sum_n, local_ns, rest;
-      #(STEP_NS);
-      sum_p = level_p;
-      sum_n = level_n;
-      for (int k = 0; k < EVENTS; k++) begin
-        local_ns = $realtime - edge_ns[k] - t_delay_ns;
-        if (local_ns > quiet_ns) continue;
-        rest = remainder(local_ns);
-        sum_p += -step_p[k] * rest + area_p[k] * 1.0e-6 * triangle(local_ns);
-        sum_n += -step_n[k] * rest + area_n[k] * 1.0e-6 * triangle(local_ns);
+    if (STEP_NS > 0)
+      forever begin
+        #(STEP_NS);
+        outp = present(1);
+        outn = present(0);
       end
-      outp = sum_p;
-      outn = sum_n;
-    end
   end
 
 endmodule

@@ -17,7 +17,8 @@ module mersteer_run;
   logic ready;
   real outp, outn;
 
-  mersteer_dac dut (
+  // The runner reads the model's present() at each instant, so the fixed-step outputs are off
+  mersteer_dac #(.STEP_NS(0.0)) dut (
     .en(en), .ph1(ph1), .ph2(ph2), .ph3(ph3), .ph1b(~ph1), .ph2b(~ph2), .ph3b(~ph3),
     .d(d), .ready(ready), .outp(outp), .outn(outn)
   );
@@ -86,7 +87,7 @@ module mersteer_run;
     total = (codes.size() + extra) * points;
     for (int index = 0; index < total; index++) begin
       advance_to(start_ns + offset_ns + index * period_ns / points);
-      $fwrite(fd, "%.6f %.9e %.9e %0d\n", $realtime, outp, outn, ready === 1'b1);
+      $fwrite(fd, "%.6f %.9e %.9e %0d\n", $realtime, dut.present(1), dut.present(0), ready === 1'b1);
     end
     $fclose(fd);
     $finish;

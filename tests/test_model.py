@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mersteer import fit, model
-from mersteer.pattern import wake_count
+from mersteer import fit, model, sfdr, spectrum
+from mersteer.pattern import MID, Schedule, wake_count
 from mersteer.records import RecordError
 
 CASES = Path(__file__).parent / "cases"
@@ -45,7 +45,7 @@ def burst(tmp_path_factory):
     points = 8
     offset = (7 * PERIOD / 3 - 0.1) % (PERIOD / points)
     wave, seconds = model.run(tmp_path_factory.mktemp("model"), codes, KNOWN, points=points, offset_ns=offset)
-    print(f"model: {len(codes)} periods in {seconds:.2f} s")
+    print(f"model: {len(codes)} periods in {seconds:.2f} s of CPU")
     return codes, len(wake), wave
 
 
@@ -85,8 +85,8 @@ def test_power_down_and_force(burst):
 def glitch_area(tmp_path, codes, side):
     """Area of the last step's transient on one side, in fC, from a finely sampled run.
 
-    The sum runs from the onset of the step to the next latch edge, and the model's own time step
-    of 10 ps leaves about 0.3 fC of error on a unit step.
+    The sum runs from the onset of the step to the next latch edge, and its step of 8.3 ps leaves
+    about 0.1 fC of error on a unit step.
     """
     points = 400
     wave, _ = model.run(tmp_path, codes, KNOWN, points=points, offset_ns=0.0)
@@ -118,6 +118,39 @@ def test_boundary_glitch(tmp_path):
     expected = TERMS["clock_p_fc"] + TERMS["glitch_in_fc"] + 2 * TERMS["glitch_out_fc"] + TERMS["boundary_rise_fc"] - delta * TERMS["tau_ns"] * 1e6
     print(f"boundary crossing on outp: {area_p:.3f} fC (expected {expected:.3f})")
     assert area_p == pytest.approx(expected, abs=0.6)
+
+
+def ideal_parameters(path, delay_ns):
+    """Equal cells of 4, 2 and 1 LSB on both sides, a near-instant settle and no other dynamic term."""
+    terms = dict(fit.read_parameters(KNOWN), t_delay_ns=delay_ns, tau_ns=1e-4, ring_rel=0.0)
+    for name in ("glitch_in_fc", "glitch_out_fc", "boundary_rise_fc", "boundary_fall_fc", "clock_p_fc", "clock_n_fc",
+                 "base_p", "base_n"):
+        terms[name] = 0.0
+    lsb = 15.625e-6
+    for side in "pn":
+        terms.update({f"unary_{k}_{side}": 4 * lsb for k in range(1, 64)})
+        terms.update({f"binary_1_{side}": 2 * lsb, f"binary_0_{side}": lsb})
+    path.write_text("".join(f"{name} {value:.9e}\n" for name, value in terms.items()))
+    return path
+
+
+def test_tone_near_a_third_of_the_rate(tmp_path):
+    # Each onset falls 5 ps before a read instant, where an output held on a 10 ps step would
+    # still show the old code in one period of three.
+    cycles = 1363
+    delay = 3 * PERIOD / sfdr.POINTS - (PERIOD / 3 - 0.1) - 0.005
+    params = ideal_parameters(tmp_path / "ideal.params", delay)
+    schedule = Schedule()
+    tone = sfdr.tone_codes(spectrum.PERIODS, cycles)
+    preamble = [MID] * schedule.wake_periods + tone[-sfdr.PREROLL:]
+    print(f"model: ideal cells, {cycles} cycles in {spectrum.PERIODS} periods, onset {delay:.4f} ns after the latch edge")
+    wave, seconds = model.run(tmp_path, preamble + tone, params, period_ns=schedule.period_ns, start_ns=schedule.start_ns,
+                              en_ns=schedule.en_ns, points=sfdr.POINTS)
+    found, _, spur = spectrum.measure(sfdr.record(wave, schedule, len(preamble)), sfdr.POINTS, cycles=cycles)
+    held = np.repeat(2 * np.array(tone, dtype=float) - 255, sfdr.POINTS)
+    ideal, _, _ = spectrum.measure(held, sfdr.POINTS, cycles=cycles)
+    print(f"model {found:.2f} dBc (spur at {spur / 1e6:.2f} MHz), ideal 8-bit DAC {ideal:.2f} dBc, {seconds:.1f} s of CPU")
+    assert found == pytest.approx(ideal, abs=0.5)
 
 
 def test_missing_cell_fails(tmp_path):
