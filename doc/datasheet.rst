@@ -269,6 +269,17 @@ full-scale coherent tone of 509 cycles in 4096 periods (near fs/8). The record i
 differential output current at 8 points per period, and the spectrum runs from DC (left out) to
 fs/2.
 
+The SFDR figure holds the static error of every cell, from a DC sweep of the same sample's bias
+and array, and the dynamic terms that the model fits from the same sample's step runs: the
+settling, the ring and the glitch areas per switching cell and per crossing of 0x7F/0x80. The
+settling and the ring are linear in the step, so they add no harmonics, and of the glitch terms
+only the part that does not cancel between the sides does. The tone testbench compares the
+model's dynamic distortion with the transistors' on a 64-sample tone (bias, array, drivers and
+clock buffer, without mismatch): the transistors' largest harmonic of the dynamic residue lies
+at -55 to -58 dBc of the tone and the model's 5 to 8 dB lower (tone testbench, nominal,
+2026-12-25). The SFDR figure is therefore set by static mismatch, and it reads high by up to the
+difference wherever dynamic distortion comes near it.
+
 .. include:: datasheet_results.rst
    :start-after: .. begin spectrum
    :end-before: .. end spectrum

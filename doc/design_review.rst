@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the
-plan. A second reading of the plan added the cases S1 to S4, and a review of the first working
-circuit added V1 to V7. Each finding below names the test or run that covers it and its status in
+plan. A second reading of the plan added the cases S1 to S4, a review of the first working
+circuit added V1 to V7, a review of the drawn array and the model added W1 to W7, and a review
+of the plan for the drawn core and the CI budget added X1 to X5. Each finding below names the test or run that covers it and its status in
 this tree. Status words: *covered* (the test or run exists
 and passes), *open* (it exists and fails, or is listed in ``signoff/pending``), *later* (the part
 that carries it is not built yet, and ``signoff/pending`` lists it).
@@ -167,6 +168,103 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        both arrangements (``doc/gradient.rst``).
      - ``tests/test_gradient.py`` (known answers)
      - covered (0.0006 LSB against 0.318 LSB for a 1 % vertical gradient)
+   * - W1
+     - CI took 76 minutes on 8 cores and about 570 CPU-minutes, so a 2-core machine would not
+       finish within the landing's 120 minutes, and every block drawn next adds extracted
+       simulation.
+     - high
+     - The work was made cheaper without cutting a row, corner, sample or fault: a lin sweep
+       that continues from each code instead of searching its operating point again, a shorter sfdr run, whole-macro decks with SETTINGSFIX, the csarray
+       configuration's row moved to the wake bench, and the sfdr fault aimed at a nominal row.
+     - README's CI record and CPU table per bench, from the clean-clone run
+     - STATUS_W1
+   * - W2
+     - The model's step, ring and glitch terms reached no figure: with them as fitted, at zero or
+       five times larger, the settled samples moved by less than 1e-6 LSB and the SFDR by
+       0.01 dB.
+     - high
+     - The tone bench compares the largest harmonic of the dynamic residue (period average less
+       each code's static level) of the model and of the transistors on a 64-sample tone.
+     - ``tone`` bench at tt, ss and ff (row ``model_dynamics``)
+     - open (the model's residue lies 5.4 to 7.9 dB below the transistors' at tt, ss and ff,
+       against -1 to +3 dB; listed in ``signoff/pending``)
+   * - W3
+     - The datasheet said ready rises 11 periods after the ph3 edge before en and asked for one
+       more period, where the RTL raises it on the twelfth edge at every alignment.
+     - low
+     - The wake-up section gives ready as (2 + N) T − δ after en and the worst case over the
+       alignment of en as at most 0.1 ns beyond the burst's figure.
+     - ``logic`` bench (edge count at six alignments of en), ``burst.t_wake_ns``
+     - covered
+   * - W4
+     - Every bench feeds the supplies and grounds ideally, so the split ground and the drivers'
+       return current through a bond wire are never exercised.
+     - medium
+     - Taken up with the drawn drivers.
+     - Burst, cell and decoder benches with 1 nH and 0.1 Ω on every supply and ground pin
+     - later
+   * - W5
+     - The csarray configuration's INL row stood pending with a 'tool:' reason, although signoff
+       holds a row as schematic while a cell of its bench has no layout, as its help says.
+     - low
+     - That configuration's row is now the wake bench, pending because the bias is not drawn
+       yet.
+     - ``signoff/pending`` and the csarray configuration's verdict
+     - open (the bias is not drawn yet)
+   * - W6
+     - The model's 10 ps output step does not divide the period, so a tone of 1,363 cycles in
+       4,096 samples read 59.5 dBc at tt (spur at 100.2 MHz) against 67.4 dBc with a 1 ps step.
+     - medium
+     - The runner reads the model's output at each written instant.
+     - ``tests/test_model.py`` (a tone near fs/3 on ideal cells reads the ideal DAC's figure
+       within 0.5 dB)
+     - covered (67.43 dBc against 67.43 dBc)
+   * - W7
+     - On a whole-macro burst the model's output led the transistors' by about 160 ps, because
+       the fit drove ck from the bench and left out the clock buffer.
+     - medium
+     - The fit's transient takes ck from clkbuf driven by ph3b at the pins, so the fitted delay
+       holds the clock path's (0.139 ns became 0.303 ns at tt).
+     - ``burst.model_periods_rms_lsb`` (whole-period difference, printed with no row)
+     - STATUS_W7
+   * - X1
+     - The first CPU budget did not add up: the decoder and cell benches alone came to about 46
+       CPU-minutes, the tone bench and the nominal sfdr runs were missing, and loaded and quiet
+       figures were mixed.
+     - high
+     - One basis (ngspice's own CPU figures), a budget line per bench, and the tone bench and
+       nominal sfdr runs counted.
+     - README's CPU table per bench, from the clean-clone run
+     - STATUS_X1
+   * - X2
+     - An SFDR comparison on 64 samples cannot see a missing dynamic term below about
+       -53 dBc, because an ideal 8-bit DAC reads only 55.0 dBc on that record.
+     - high
+     - The tone bench compares the residues after each code's static level is taken out, and
+       plays the transistors the model's preroll.
+     - ``tone`` bench at tt, ss and ff (row ``model_dynamics``), ``tests/test_tone.py``
+     - open (as W2)
+   * - X3
+     - Through 1 nH a rail, the drivers' gate charge returns through the array and vssa, so vddd
+       and vssd move together against the array and the on-gate level falls 70 to 130 mV at ss.
+     - high
+     - Taken up with the drawn drivers.
+     - Burst, cell and decoder rows with the package in the benches
+     - later
+   * - X4
+     - The wiring between separately drawn blocks is never extracted, so the fan-out from the
+       drivers to the array's gate lines would be lost.
+     - medium
+     - Taken up with the drawn drivers, whose row and fan-out form one drawn block.
+     - The cell bench's skew row on the extracted driver row
+     - later
+   * - X5
+     - The speed-ups were to be compared at tt, where the decoder and release rows do not run.
+     - medium
+     - Old and new figures are compared at every corner and sample where each bench's rows run.
+     - The side-by-side tables in ``doc/failures/ci_cost_lin_cell.rst``,
+       ``ci_cost_transients.rst`` and ``ci_cost_fit.rst``
+     - STATUS_X5
 
 The figures in the status column come from ``signoff run signoff/mersteer.toml`` in the
 clean-clone CI run of commit c632b9a on 2026-12-25, with the drawn array extracted in

@@ -166,7 +166,10 @@ def transistor_averages(folder, header, netlist):
     """Period averages of the fit's block through the tone, started at the zero code; returns them and the CPU seconds."""
     sequence = [0x00] + tone_with_preroll()
     start = fit.read_operating_point(folder / "fit_op.raw")
-    deck = fit.tran_deck(header, netlist, start, sequence, title="coherent tone through drivers and output loads", name="tone_tran")
+    # An 80 ps step bound read the transistors' residue within 0.06 dB of a 40 ps one (-57.98
+    # against -57.91 dBc at tt) on 23 % fewer time points.
+    deck = fit.tran_deck(header, netlist, start, sequence, largest_ps=80, title="coherent tone through drivers and output loads",
+                         name="tone_tran")
     print(f"tone: transistor run of {len(sequence)} latch edges, {len(fit.groups(sequence))} L3 groups", flush=True)
     cpu = spice.run(folder, deck, "tone_tran")
     time, (outp, outn) = read_wrdata(folder / "tone_tran.dat", 2)
