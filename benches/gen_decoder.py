@@ -88,13 +88,25 @@ SAVES = """* Saved nodes
 .save v(l49) v(l50) v(l51) v(l52) v(l53) v(l54) v(l55) v(l56) v(l57) v(l58) v(l59) v(l60) v(l61) v(l62) v(l63) v(lb1) v(lb0)
 """
 
-CONTROL = """.control
+CONTROL = """* Skip the devices whose terminals did not move
+.option bypass=1
+
+.control
 set noaskquit
 let t0 = 1n
 let per = 3.3333n
 let periods = 68
 let tstop = t0 + (periods + 1)*per
+
+* Hold the 10 ps step bound through period 2, where the clock edges are timed, then let the
+* truncation error set the step. The bound is taken from the tran line when the run resumes, and
+* the stop is cleared first because it would hold again at once.
+let fine_end = t0 + 3*per + 1n
+stop when time > $&fine_end
 tran 10p $&tstop
+set nostepsizelimit
+delete all
+resume
 linearize
 let step = time[1] - time[0]
 let supply = v(vddd)[0]

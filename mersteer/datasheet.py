@@ -29,7 +29,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 # Benches whose figures do not come from transistors
-BENCH_SOURCES = {"sfdr": "model", "logic": "RTL and model", "flow": "routed layout"}
+BENCH_SOURCES = {"sfdr": "model", "tone": "model against transistors", "logic": "RTL and model", "flow": "routed layout"}
 ROW_SOURCES = {"model_agree": "model against transistors"}
 
 # Figures of the lin and sfdr benches are printed to four and three decimals

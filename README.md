@@ -145,6 +145,7 @@ gradients (`make gradient`), and `doc/csarray_layout.png` shows the drawn array.
 | wake | bias and csarray from en | t_vbn_ns, overshoot_pct, t_settle_ns |
 | release | whole macro with 0x7F applied through the release of force | cells_max, force_margin_ps |
 | sfdr | block runs and fit at this corner and sample, then the model with 509 cycles in 4,096 samples at 300 MS/s, 8 points a period | sfdr_dbc, sndr_db, spur_mhz |
+| tone | block runs and fit at this corner, then the fit's block and the model with a 64-sample, 9-cycle tone after a preroll | transistor_dbc, model_dbc, difference_db |
 | logic | self-checking bench of the sequencer around the model, and the reset test of the RTL and the routed netlist, in Icarus | failures, unknown_outputs |
 | flow | the stock OpenROAD flow on the sequencer, slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, violations |
 | fit | the model's block runs and fit alone (no row) | fitted terms and cell currents |
@@ -174,7 +175,19 @@ a damped ring and a glitch per switching unit and per crossing of the 0x7F/0x80 
 the equations of "An Accurate DAC Modeling Technique Based on Wavelet Theory" (section III.B).
 It reads its parameters from the file that `python3 -m mersteer.fit` writes in a run folder; pass
 another with `+mersteer_dac_params=FILE`. `model/run.sv` is a runner that reads a code file and
-writes the outputs at a chosen number of points a period.
+writes the outputs, computed at each written instant, at a chosen number of points a period.
+
+The fit's block runs hold the bias, the array, the 65 drivers and the clock buffer, whose ck
+comes from ph3b at the pins as in the macro, so the fitted delay includes the clock path. The
+static levels decide the settled samples, so the burst's model_rms_lsb checks them, and the
+burst also prints model_periods_rms_lsb, the difference over whole periods, which checks the
+timing and shape of each step. The dynamic terms are checked by the tone bench. It plays a
+64-sample, 9-cycle full-scale tone, after the same preroll that the sfdr bench gives the model,
+to the fit's block and to the model fitted at the same corner, takes the period average of each
+record less each code's static level, and compares the largest harmonic of the two residues.
+The model must lie within 3 dB above and 1 dB below the transistors', and does not yet: its
+residue is 5 to 8 dB lower than the transistors', whose largest harmonic is H2 (see
+`signoff/pending` and `doc/failures/model_dynamics.rst`).
 
 ## Records
 
