@@ -91,6 +91,11 @@ SAVES = """* Saved nodes
 CONTROL = """* Skip the devices whose terminals did not move
 .option bypass=1
 
+* Loosen the truncation error test
+* trtol=12 takes about a tenth fewer time points. At 20 the droop at ff read 0.7 % of the swing
+* high.
+.option trtol=12
+
 .control
 set noaskquit
 let t0 = 1n
@@ -98,12 +103,18 @@ let per = 3.3333n
 let periods = 68
 let tstop = t0 + (periods + 1)*per
 
-* Hold the 10 ps step bound through period 2, where the clock edges are timed, then let the
-* truncation error set the step. The bound is taken from the tran line when the run resumes, and
-* the stop is cleared first because it would hold again at once.
-let fine_end = t0 + 3*per + 1n
-stop when time > $&fine_end
+* Bound the step at 10 ps only around period 2, where the clock edges are timed
+* Everywhere else the truncation error sets the step. ngspice reads the bound from the tran line
+* again on each resume, and every stop is cleared first because it would hold again at once.
+let fine_start = t0 + 2*per - 0.3n
+let fine_end = t0 + 3*per + 0.3n
+set nostepsizelimit
+stop when time > $&fine_start
 tran 10p $&tstop
+unset nostepsizelimit
+delete all
+stop when time > $&fine_end
+resume
 set nostepsizelimit
 delete all
 resume
@@ -309,6 +320,9 @@ foreach node lb1 lb0
 end
 let droop_pct = 100*droop/supply
 echo "droop_pct = $&droop_pct"
+
+* Report the CPU of this run
+shell python3 $ROOT/mersteer/cpu.py
 .endc
 
 .end

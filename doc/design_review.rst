@@ -76,9 +76,10 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
    * - R8
      - The fault that must move a model figure cannot aim at pd.
      - medium
-     - That fault aims at the sfdr row.
-     - ``tests/faults/binary_gates_swapped.patch`` aims at the sfdr row
-     - covered (the fault reads 47.0 to 47.1 dBc in its 30 runs against the 50 dBc row)
+     - That fault aims at the sfdr figure without mismatch (row ``sfdr_nominal``, at least
+       50 dBc), one run a corner.
+     - ``tests/faults/binary_gates_swapped.patch`` aims at ``spec:sfdr_nominal``
+     - STATUS_R8
    * - S1
      - ready can rise on an unsettled bias while every row passes, because 0x80 is blind to the
        bias and the full-scale level comes from the same hold.

@@ -17,6 +17,7 @@ PHASE_GAP_NS = 0.1
 PHASE_EDGE_NS = 0.05
 DATA_EDGE_NS = 0.1
 VECTORS = ["v(ready)", "i(vmp)", "i(vmn)", "i(vsa)", "i(vsd)"]
+RECORD_MARGIN_NS = 0.5
 
 
 def phase_source(name, first_ns, period_ns, inverted=False):
@@ -64,12 +65,18 @@ def stimulus(schedule):
     return lines
 
 
+def end_ns(schedule):
+    """End of the run, just past the last settled sample."""
+    return settling.sample_ns(schedule, len(schedule.codes()) - 1) + RECORD_MARGIN_NS
+
+
 def deck(schedule, header, netlist):
-    stop = schedule.stop_ns()
+    stop = end_ns(schedule)
     lines = [f"* mersteer burst", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/netlist/mersteer.spice"']
     lines += stimulus(schedule)
     # A 40 ps step bound gave the same figures as 20 ps at tt (settle 0.0143 LSB, wake-up within
-    # 7 ps, power within 0.1 %) for 21 % less CPU.
+    # 7 ps, power within 0.1 %) for 21 % less CPU. The run stops half a nanosecond after the last
+    # sample, because nothing is read later and ngspice steps identically up to that point.
     lines += [".save " + " ".join(VECTORS), ".control", f"tran 40p {stop:.3f}n", f"wrdata burst.dat {' '.join(VECTORS)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -87,7 +94,7 @@ def power_mw(time_ns, supply_a, analog_a, vdd, start_ns, stop_ns):
 
 def simulate(schedule, folder):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    print(f"burst: simulating {schedule.stop_ns():.1f} ns in {folder}", flush=True)
+    print(f"burst: simulating {end_ns(schedule):.1f} ns in {folder}", flush=True)
     return spice.run(folder, deck(schedule, header, netlist), "burst")
 
 

@@ -54,3 +54,18 @@ The tone bench runs the fit and then a transient of 81 latch edges through the s
 a 40 ps step bound the tone transient took 9,531 time points. An 80 ps bound took 7,374 and
 read the transistors' largest residue harmonic at -57.98 dBc against -57.91 dBc at tt, so the
 tone transient keeps the 80 ps bound while the fit keeps its 40 ps.
+
+Two settings were then tried on the tone transient alone, at tt, three runs of the same deck
+side by side with a load of 7 to 9 on the 8 cores (2026-12-25):
+
+=======================  ===========  =======  ==================================
+Setting, tt              Time points  CPU      Transistors' largest residue
+=======================  ===========  =======  ==================================
+80 ps bound (kept)       8,584        1,031 s  -57.98 dBc
+device bypass            8,584        939 s    -57.67 dBc
+trtol=10                 7,635        953 s    -58.30 dBc
+=======================  ===========  =======  ==================================
+
+Each saved 8 to 9 % of CPU and moved the figure by 0.3 dB, so neither was kept. The same deck
+had cost 618 s at a lower load, so a tone run's CPU depends on how many runs share the machine
+by more than any setting above saves.
