@@ -79,7 +79,7 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - That fault aims at the sfdr figure without mismatch (row ``sfdr_nominal``, at least
        50 dBc), one run a corner.
      - ``tests/faults/binary_gates_swapped.patch`` aims at ``spec:sfdr_nominal``
-     - STATUS_R8
+     - covered (the fault reads 47.08 to 47.09 dBc in its 3 runs against the 50 dBc row)
    * - S1
      - ready can rise on an unsettled bias while every row passes, because 0x80 is blind to the
        bias and the full-scale level comes from the same hold.
@@ -175,10 +175,14 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        simulation.
      - high
      - The work was made cheaper without cutting a row, corner, sample or fault: a lin sweep
-       that continues from each code instead of searching its operating point again, a shorter sfdr run, whole-macro decks with SETTINGSFIX, the csarray
-       configuration's row moved to the wake bench, and the sfdr fault aimed at a nominal row.
+       that continues from each code instead of searching its operating point again, the same
+       cure for the fit's static sweep, a cell bench at trtol=1 under a 40 ps bound, a release
+       bench started from a set sequencer state, step bounds held only where a figure is timed,
+       the csarray configuration's row moved to the wake bench, and the sfdr fault aimed at a
+       nominal row.
      - README's CI record and CPU table per bench, from the clean-clone run
-     - STATUS_W1
+     - open (CI took 63 minutes and 387.8 CPU-minutes against 30 and 200; listed in
+       ``signoff/pending`` with each bench whose runs miss their budget)
    * - W2
      - The model's step, ring and glitch terms reached no figure: with them as fitted, at zero or
        five times larger, the settled samples moved by less than 1e-6 LSB and the SFDR by
@@ -187,7 +191,7 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - The tone bench compares the largest harmonic of the dynamic residue (period average less
        each code's static level) of the model and of the transistors on a 64-sample tone.
      - ``tone`` bench at tt, ss and ff (row ``model_dynamics``)
-     - open (the model's residue lies 5.4 to 7.9 dB below the transistors' at tt, ss and ff,
+     - open (the model's residue lies 5.3 to 8.1 dB below the transistors' at tt, ss and ff,
        against -1 to +3 dB; listed in ``signoff/pending``)
    * - W3
      - The datasheet said ready rises 11 periods after the ph3 edge before en and asked for one
@@ -227,7 +231,8 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - The fit's transient takes ck from clkbuf driven by ph3b at the pins, so the fitted delay
        holds the clock path's (0.139 ns became 0.303 ns at tt).
      - ``burst.model_periods_rms_lsb`` (whole-period difference, printed with no row)
-     - STATUS_W7
+     - covered (model_periods_rms_lsb reads 2.30, 1.92 and 1.64 LSB at tt, ss and ff, against
+       5.3 LSB at tt with ck from the bench)
    * - X1
      - The first CPU budget did not add up: the decoder and cell benches alone came to about 46
        CPU-minutes, the tone bench and the nominal sfdr runs were missing, and loaded and quiet
@@ -236,7 +241,8 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - One basis (ngspice's own CPU figures), a budget line per bench, and the tone bench and
        nominal sfdr runs counted.
      - README's CPU table per bench, from the clean-clone run
-     - STATUS_X1
+     - open (one basis and every bench counted, but the runs were measured with every core busy,
+       which reads 1.4 to 1.8 times a quiet core's CPU; 374.6 CPU-minutes of simulation)
    * - X2
      - An SFDR comparison on 64 samples cannot see a missing dynamic term below about
        -53 dBc, because an ideal 8-bit DAC reads only 55.0 dBc on that record.
@@ -263,11 +269,14 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - The speed-ups were to be compared at tt, where the decoder and release rows do not run.
      - medium
      - Old and new figures are compared at every corner and sample where each bench's rows run.
-     - The side-by-side tables in ``doc/failures/ci_cost_lin_cell.rst``,
-       ``ci_cost_transients.rst`` and ``ci_cost_fit.rst``
-     - STATUS_X5
+     - The side-by-side tables in ``doc/failures/ci_cost_lin_cell.rst``, ``ci_cost_burst.rst``,
+       ``ci_cost_release.rst``, ``ci_cost_decoder.rst`` and ``ci_cost_fit.rst``
+     - covered, except that the burst's new figures come from its old records cut at the new
+       stop rather than from new runs, and the release's old figures at ff from an earlier run
 
 The figures in the status column come from ``signoff run signoff/mersteer.toml`` in the
 clean-clone CI run of commit c632b9a on 2026-12-25, with the drawn array extracted in
 every bench that holds it and the other blocks as schematics. R7's CPU time is the burst's
 ngspice time on one thread in that run, with the other runs sharing the machine.
+The statuses of R8, W1 to W7 and X1 to X5 come from the clean-clone CI run of commit 10ac408
+on 2026-12-25, made in the same way.

@@ -19,7 +19,9 @@ sky130_fd_pr, and the sequencer is synthesised to sky130_fd_sc_hd.
 ## Results
 
 The figures come from `signoff run signoff/mersteer.toml` in the clean-clone CI run (`bash
-.ci/run`) of commit c632b9a on 2026-12-25. The current array is its extracted layout (capacitance
+.ci/run`) of commit 10ac408 on 2026-12-25. Every row of the specification is met. The verdict of
+that run is SIGNOFF OPEN, because one row of the project's own, the model's dynamics, is not met
+yet. The current array is its extracted layout (capacitance
 only) in every bench that holds it, and the other blocks are schematic netlists. Linearity and
 SFDR are the worst of 30 and 10 mismatch samples at each corner. The full table, with the curves,
 is in `doc/datasheet.rst`, and `signoff/pending` lists every row that is not met.
@@ -33,8 +35,8 @@ is in `doc/datasheet.rst`, and `signoff/pending` lists every row that is not met
 | Wake-up, en to full scale (stretch 50 ns) | ≤ 100 ns | 45.2 | 45.5 | 45.6 | extracted array |
 | Total power at 300 MS/s | ≤ 20 mW | 12.7 | | | extracted array |
 | Power-down current | ≤ 10 µA | 0.011 | 0.003 | 1.02 | extracted array |
-| Model against transistors, RMS | ≤ 0.25 LSB | 0.0053 | 0.0062 | 0.0054 | model and extracted array |
-| SFDR near fs/8 (stretch 56 dBc) | ≥ 50 dBc | 60.5 | 59.2 | 61.4 | model |
+| Model against transistors, RMS | ≤ 0.25 LSB | 0.0052 | 0.0056 | 0.0053 | model and extracted array |
+| SFDR near fs/8 (stretch 56 dBc) | ≥ 50 dBc | 60.6 | 59.1 | 61.5 | model |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL, routed netlist and model |
 | Routed sequencer: setup, hold slack; violations | ≥ 0 ns; 0 | 0.144, 0.209; 0 | | | routed layout |
 
@@ -43,18 +45,20 @@ The block benches of the design review carry rows of the project's own:
 | Row | Limit | Corner | Figure |
 |---|---|---|---|
 | Wrong L3 outputs, 64 values of d[7:2] and force | 0 | ss, ff | 0, 0 |
-| Memory-node droop before it is read | ≤ 10 % | ss, ff | 2.8 %, 4.9 % |
+| Memory-node droop before it is read | ≤ 10 % | ss, ff | 2.8 %, 5.0 % |
 | ck ahead of the fall of k1b | ≥ 50 ps | ss, ff | 57.8 ps, 66.5 ps |
-| Each foot off ahead of the precharge it reads (worst, L2) | ≥ 50 ps | ss, ff | 75.3 ps, 80.2 ps |
-| force and forceb settled ahead of k1 | ≥ 50 ps | ss, ff | 631 ps, 889 ps |
+| Each foot off ahead of the precharge it reads (worst, L2) | ≥ 50 ps | ss, ff | 75.4 ps, 80.2 ps |
+| force and forceb settled ahead of k1 | ≥ 50 ps | ss, ff | 632 ps, 889 ps |
 | Lowest common node through full-scale steps | ≥ 0.72 V | ss | 0.744 V |
 | The same, 10 mismatch samples | ≥ 0.72 V | ss | 0.726 V |
 | Source and cascode headroom at full scale | ≥ 0 mV | ss | 153 mV |
-| Latch clock to switch, nominal and 10 mismatch samples | ≤ 0.4 ns | ss | 0.336 ns, 0.344 ns |
-| Held output at the sample instant, ck running | ≤ 0.1 LSB | ss, ff | 0.0019 LSB, 0.0010 LSB |
+| Latch clock to switch, nominal and 10 mismatch samples | ≤ 0.4 ns | ss | 0.337 ns, 0.344 ns |
+| Held output at the sample instant, ck running | ≤ 0.1 LSB | ss, ff | 0.0018 LSB, 0.0010 LSB |
 | Bias wake-up, vbn within 0.39 mV | ≤ 50 ns | ss | 16.3 ns |
 | Array current above its settled value on wake-up | ≤ 10 % | ss, ff | 0.003 %, 0 % |
-| Unary cells on through the release of force with 0x7F applied, nominal and 10 samples | ≤ 32.5 | ss | 32.13, 32.13 |
+| Unary cells on through the release of force with 0x7F applied, nominal and 10 samples | ≤ 32.5 | ss | 32.12, 32.13 |
+| SFDR near fs/8 without mismatch, the row of the planted array slip | ≥ 50 dBc | tt, ss, ff | 67.8, 66.3, 67.8 dBc |
+| Model's largest dynamic-residue harmonic less the transistors' | −1 to +3 dB | tt, ss, ff | −5.31, −5.90, −8.09 dB (not met) |
 
 `doc/crossings.rst` has the same rows at the crossings of the supply and temperature ranges.
 
@@ -80,7 +84,7 @@ everything from source and calls `make test`. The last line of `signoff run` is 
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
 which CI prints.
 
-![Burst at the typical corner, drawn by `python3 -m mersteer.plot` from the tt burst of the clean-clone CI run of c632b9a, 2026-12-25](doc/burst_tt.png)
+![Burst at the typical corner, drawn by `python3 -m mersteer.plot` from the tt burst of the clean-clone CI run of 10ac408, 2026-12-25](doc/burst_tt.png)
 
 ## Pins
 
@@ -143,7 +147,7 @@ gradients (`make gradient`), and `doc/csarray_layout.png` shows the drawn array.
 | decoder | clkbuf, decoder and drivers through all 64 values of d[7:2] and both force levels | errors, droop_pct, margin_ck_k1b_ps, margin_l1_ps to margin_l3_ps |
 | cell | bias, csarray and 65 drivers through full-scale steps both ways and held codes | vc_min_v, headroom_mv, t_sw_ns, glitch_lsb |
 | wake | bias and csarray from en | t_vbn_ns, overshoot_pct, t_settle_ns |
-| release | whole macro with 0x7F applied through the release of force | cells_max, force_margin_ps |
+| release | whole macro with 0x7F applied through the release of force, started with en high from a set count of the sequencer 3.5 periods before the window | cells_max, force_margin_ps |
 | sfdr | block runs and fit at this corner and sample, then the model with 509 cycles in 4,096 samples at 300 MS/s, 8 points a period | sfdr_dbc, sndr_db, spur_mhz |
 | tone | block runs and fit at this corner, then the fit's block and the model with a 64-sample, 9-cycle tone after a preroll | transistor_dbc, model_dbc, difference_db |
 | logic | self-checking bench of the sequencer around the model, and the reset test of the RTL and the routed netlist, in Icarus | failures, unknown_outputs |
@@ -193,18 +197,45 @@ residue is 5 to 8 dB lower than the transistors', whose largest harmonic is H2 (
 
 | What | Figure | Run |
 |---|---|---|
-| MOS in the whole macro | 3,572 (bias 88, csarray 728 with 84 dummies, decoder 465, clkbuf 54, swdrv 65 × 29, sequencer 352) | counted from the netlists of commit cd87f8b, which no later commit up to c632b9a changes |
-| Burst CPU time on one thread | 1,326 to 1,400 s of ngspice a corner, and 90 to 145 s more for the model's block runs, with other runs sharing the machine | clean-clone run of c632b9a, 2026-12-25 |
-| sfdr CPU time on one thread | 78 to 102 s of block runs and 17 to 45 s of model a sample | clean-clone run of c632b9a, 2026-12-25 |
-| CI wall time | 94 minutes on 8 cores: the test command took 5,550 s, of which the sign-off's rows took 61 minutes and its three planted faults 31 | `bash .ci/run` in a clean clone of c632b9a, 2026-12-25 |
+| MOS in the whole macro | 3,572 (bias 88, csarray 728 with 84 dummies, decoder 465, clkbuf 54, swdrv 65 × 29, sequencer 352) | counted from the netlists of commit cd87f8b, which no later commit up to 10ac408 changes |
+| Burst CPU time on one thread | 1,834 to 2,204 s of ngspice a corner, and 120 to 186 s more for the model's block runs, with every core busy | clean-clone run of 10ac408, 2026-12-25 |
+| CI wall time | 63 minutes on 8 cores: the test command took 3,660 s, of which the sign-off's rows took 56 minutes and its three planted faults 4 | `bash .ci/run` in a clean clone of 10ac408, 2026-12-25 |
+| CI CPU | 387.8 CPU-minutes of user and system time in the test command, 374.6 of them in the simulation runs of the table below | the same run |
 
-CI runs far past the 30 minutes it aims at, and `signoff/pending` lists that as an open aim of the
-project's own. The lin bench runs 30 samples at three corners in both configurations, about 66 s a
-sweep (ss, one sample, 2026-12-24), because the kit's HSPICE-compatible mode, which signoff sets,
-makes ngspice's `.dc` run the full operating-point search at every code; the options that
-benches/gen_lin.py sets brought it down from 85 s. The planted array fault then reruns all 30
-sfdr runs on the two cores that signoff gives each of the three faults. Since the fit's block runs
-read the sign-off's own simulator settings, a sfdr run costs about 100 to 150 s of CPU in place of
-250 s (see the failure notes on the bias and current array). Nothing has been cut. Runs of the
-two configurations side by side with 8 jobs each also ran out of memory once when more
-simulations ran beside them, since the burst and the fit's transient each take about 2.4 GB.
+CPU of each bench in that run, summed from the `cpu_s`, `fit_cpu_s` and `model_cpu_s` lines of
+each run's log (ngspice's own CPU, read from the process at the end of each deck, or the
+subprocess's CPU in the command benches). The budget is what each run is given on a quiet core.
+
+| Configuration | Part | Bench | Runs | CPU s | Mean a run, s | Largest run, s | Budget a run, s |
+|---|---|---|---|---|---|---|---|
+| mersteer | rows | lin | 90 | 1,452 | 16 | 22 | 13 |
+| mersteer | rows | burst | 3 | 6,434 | 2,145 | 2,324 | 800 |
+| mersteer | rows | sfdr | 33 | 4,651 | 141 | 172 | 60 |
+| mersteer | rows | tone | 3 | 2,533 | 844 | 882 | 700 |
+| mersteer | rows | release | 12 | 3,005 | 250 | 286 | 120 |
+| mersteer | rows | decoder | 2 | 1,034 | 517 | 520 | 450 |
+| mersteer | rows | cell | 12 | 2,017 | 168 | 239 | 80 |
+| mersteer | rows | pd | 3 | 213 | 71 | 76 | |
+| mersteer | rows | wake | 2 | 243 | 122 | 134 | |
+| mersteer | rows | logic, flow | 2 | not printed | | | |
+| mersteer | fault binary_gates_swapped | sfdr | 3 | 344 | 115 | 123 | 60 |
+| mersteer | fault boost_wrong_enable | pd | 3 | 180 | 60 | 86 | |
+| mersteer | fault sequencer_count_short | logic | 1 | not printed | | | |
+| csarray | rows | wake | 3 | 371 | 124 | 126 | |
+| all | | | 172 | 22,476 | | | |
+
+The logic and flow benches print no CPU figure. Their CPU, with pytest's, is in the 387.8
+CPU-minutes of the test command but not in the 374.6 of the table.
+
+CI takes twice the 30 minutes it aims at and nearly twice the 200 CPU-minutes, and
+`signoff/pending` lists both, with the benches whose runs miss their budget. Each figure above
+was measured with every core busy, and the same deck costs about 1.4 to 1.8 times more CPU then
+than on a lightly loaded machine (the fit's transient at tt: 77 to 81 s beside light runs, 109 s
+at a load of 4 to 5, 137 s at 8 to 9). The whole-macro transients and the runs that carry the
+model's block runs (burst, sfdr, tone, release) are three quarters of the total. What has been done
+and tried for each bench is in `doc/failures/` (the notes on the run cost of the lin and cell
+benches, the fit, the burst, the release bench and the decoder bench). Nothing has been cut: every
+row, corner, sample count and fault runs. Two configurations side by side with 8 jobs each ran
+out of memory once when more simulations ran beside them, since the burst and the fit's
+transient each take about 2.4 GB.
+
