@@ -47,6 +47,39 @@ A sfdr run now costs about 6 s of static sweep, 77 to 81 s of transient, 4 s of 
 model (loaded machine), against 85 to 141 s of block runs and 5 to 21 s of model before. That
 is above the 60 s that the CPU budget gives it, and ``signoff/pending`` lists it.
 
+Fitted terms with the old and the new static sweep
+--------------------------------------------------
+
+The sfdr bench was run at tt, ss and ff without mismatch twice at the same time, once as it
+stands and once with the static sweep of the fit as it was before (kit compatibility kept,
+no device bypass), six runs side by side (sfdr bench, 2026-12-25). The transient is the same
+in both. Every fitted term stayed within 2 %:
+
+=====================  =========  =========  ======  =========  =========  ======  =========  =========  ======
+Term                   tt old     tt new     %       ss old     ss new     %       ff old     ff new     %
+=====================  =========  =========  ======  =========  =========  ======  =========  =========  ======
+t_delay_ns             0.3027     0.3027     0.00    0.4362     0.4345     -0.37   0.2581     0.2581     0.00
+tau_ns                 0.2233     0.2233     0.00    0.03987    0.03999    +0.29   0.2369     0.2369     0.00
+ring_ghz               1.061      1.061      0.00    0.6299     0.6289     -0.17   1.044      1.044      0.00
+ring_damping_per_ns    4.897      4.897      0.00    4.584      4.565      -0.42   4.540      4.540      0.00
+ring_rel               2.074      2.074      0.00    5.469      5.468      -0.01   2.060      2.060      0.00
+ring_phase_rad         3.087      3.087      0.00    -3.133     -3.133     -0.01   3.075      3.075      0.00
+glitch_t0_ns           0.1271     0.1271     0.00    0.1901     0.1911     +0.51   0.1343     0.1343     0.00
+glitch_in_fc           -0.6365    -0.6365    0.00    4.512      4.563      +1.12   -0.5193    -0.5193    0.00
+glitch_out_fc          -7.262     -7.262     0.00    -11.53     -11.60     -0.64   -7.222     -7.222     0.00
+boundary_rise_fc       8.348      8.348      0.00    13.03      13.12      +0.68   8.506      8.506      0.00
+boundary_fall_fc       0.8581     0.8581     0.00    -5.553     -5.621     -1.23   0.4987     0.4987     0.00
+clock_p_fc             0.002206   0.002207   +0.02   0.002309   0.002354   +1.93   0.003191   0.003191   0.00
+clock_n_fc             -0.08003   -0.08022   -0.25   -0.1676    -0.1684    -0.46   -0.08416   -0.08416   0.00
+sfdr_dbc               67.813     67.813             66.306     66.308             67.814     67.814
+CPU of the runs, s     200.3      125.3              126.4      108.9              185.9      121.7
+=====================  =========  =========  ======  =========  =========  ======  =========  =========  ======
+
+The cell currents agreed within 1.1e-9 A. This time the ss fit stayed in the same minimum, so
+its terms moved by at most 1.9 %, where the earlier pair of runs described above moved them by
+up to 21 %. The CPU figures include the fit's transient, which is the same in both, so they
+show the load of six runs at once more than the sweep.
+
 Tone bench
 ----------
 
