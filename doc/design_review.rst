@@ -181,7 +181,7 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        the csarray configuration's row moved to the wake bench, and the sfdr fault aimed at a
        nominal row.
      - README's CI record and CPU table per bench, from the clean-clone run
-     - open (CI took 63 minutes and 387.8 CPU-minutes against 30 and 200; listed in
+     - open (CI took 56 minutes and 392.2 CPU-minutes against 30 and 200; listed in
        ``signoff/pending`` with each bench whose runs miss their budget)
    * - W2
      - The model's step, ring and glitch terms reached no figure: with them as fitted, at zero or
@@ -242,7 +242,7 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        nominal sfdr runs counted.
      - README's CPU table per bench, from the clean-clone run
      - open (one basis and every bench counted, but the runs were measured with every core busy,
-       which reads 1.4 to 1.8 times a quiet core's CPU; 374.6 CPU-minutes of simulation)
+       which reads 1.4 to 1.8 times a quiet core's CPU; 378.5 CPU-minutes of simulation)
    * - X2
      - An SFDR comparison on 64 samples cannot see a missing dynamic term below about
        -53 dBc, because an ideal 8-bit DAC reads only 55.0 dBc on that record.
@@ -278,5 +278,5 @@ The figures in the status column come from ``signoff run signoff/mersteer.toml``
 clean-clone CI run of commit c632b9a on 2026-12-25, with the drawn array extracted in
 every bench that holds it and the other blocks as schematics. R7's CPU time is the burst's
 ngspice time on one thread in that run, with the other runs sharing the machine.
-The statuses of R8, W1 to W7 and X1 to X5 come from the clean-clone CI run of commit 10ac408
+The statuses of R8, W1 to W7 and X1 to X5 come from the clean-clone CI run of commit 108ddd3
 on 2026-12-25, made in the same way.

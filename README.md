@@ -19,7 +19,7 @@ sky130_fd_pr, and the sequencer is synthesised to sky130_fd_sc_hd.
 ## Results
 
 The figures come from `signoff run signoff/mersteer.toml` in the clean-clone CI run (`bash
-.ci/run`) of commit 10ac408 on 2026-12-25. Every row of the specification is met. The verdict of
+.ci/run`) of commit 108ddd3 on 2026-12-25. Every row of the specification is met. The verdict of
 that run is SIGNOFF OPEN, because one row of the project's own, the model's dynamics, is not met
 yet. The current array is its extracted layout (capacitance
 only) in every bench that holds it, and the other blocks are schematic netlists. Linearity and
@@ -84,7 +84,7 @@ everything from source and calls `make test`. The last line of `signoff run` is 
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
 which CI prints.
 
-![Burst at the typical corner, drawn by `python3 -m mersteer.plot` from the tt burst of the clean-clone CI run of 10ac408, 2026-12-25](doc/burst_tt.png)
+![Burst at the typical corner, drawn by `python3 -m mersteer.plot` from the tt burst of the clean-clone CI run of 108ddd3, 2026-12-25](doc/burst_tt.png)
 
 ## Pins
 
@@ -197,10 +197,10 @@ residue is 5 to 8 dB lower than the transistors', whose largest harmonic is H2 (
 
 | What | Figure | Run |
 |---|---|---|
-| MOS in the whole macro | 3,572 (bias 88, csarray 728 with 84 dummies, decoder 465, clkbuf 54, swdrv 65 × 29, sequencer 352) | counted from the netlists of commit cd87f8b, which no later commit up to 10ac408 changes |
-| Burst CPU time on one thread | 1,834 to 2,204 s of ngspice a corner, and 120 to 186 s more for the model's block runs, with every core busy | clean-clone run of 10ac408, 2026-12-25 |
-| CI wall time | 63 minutes on 8 cores: the test command took 3,660 s, of which the sign-off's rows took 56 minutes and its three planted faults 4 | `bash .ci/run` in a clean clone of 10ac408, 2026-12-25 |
-| CI CPU | 387.8 CPU-minutes of user and system time in the test command, 374.6 of them in the simulation runs of the table below | the same run |
+| MOS in the whole macro | 3,572 (bias 88, csarray 728 with 84 dummies, decoder 465, clkbuf 54, swdrv 65 × 29, sequencer 352) | counted from the netlists of commit cd87f8b, which no later commit up to 108ddd3 changes |
+| Burst CPU time on one thread | 1,897 to 2,133 s of ngspice a corner, and 102 to 133 s more for the model's block runs, with every core busy | clean-clone run of 108ddd3, 2026-12-25 |
+| CI wall time | 56 minutes on 8 cores: the test command took 3,245 s, of which the sign-off's rows took 49 minutes and its three planted faults 4 | `bash .ci/run` in a clean clone of 108ddd3, 2026-12-25 |
+| CI CPU | 392.2 CPU-minutes of user and system time in the test command, 378.5 of them in the simulation runs of the table below | the same run |
 
 CPU of each bench in that run, summed from the `cpu_s`, `fit_cpu_s` and `model_cpu_s` lines of
 each run's log (ngspice's own CPU, read from the process at the end of each deck, or the
@@ -208,26 +208,26 @@ subprocess's CPU in the command benches). The budget is what each run is given o
 
 | Configuration | Part | Bench | Runs | CPU s | Mean a run, s | Largest run, s | Budget a run, s |
 |---|---|---|---|---|---|---|---|
-| mersteer | rows | lin | 90 | 1,452 | 16 | 22 | 13 |
-| mersteer | rows | burst | 3 | 6,434 | 2,145 | 2,324 | 800 |
-| mersteer | rows | sfdr | 33 | 4,651 | 141 | 172 | 60 |
-| mersteer | rows | tone | 3 | 2,533 | 844 | 882 | 700 |
-| mersteer | rows | release | 12 | 3,005 | 250 | 286 | 120 |
-| mersteer | rows | decoder | 2 | 1,034 | 517 | 520 | 450 |
-| mersteer | rows | cell | 12 | 2,017 | 168 | 239 | 80 |
-| mersteer | rows | pd | 3 | 213 | 71 | 76 | |
-| mersteer | rows | wake | 2 | 243 | 122 | 134 | |
+| mersteer | rows | lin | 90 | 1,419 | 16 | 23 | 13 |
+| mersteer | rows | burst | 3 | 6,422 | 2,141 | 2,266 | 800 |
+| mersteer | rows | sfdr | 33 | 4,828 | 146 | 175 | 60 |
+| mersteer | rows | tone | 3 | 3,016 | 1,005 | 1,035 | 700 |
+| mersteer | rows | release | 12 | 2,746 | 229 | 268 | 120 |
+| mersteer | rows | decoder | 2 | 1,076 | 538 | 570 | 450 |
+| mersteer | rows | cell | 12 | 1,869 | 156 | 219 | 80 |
+| mersteer | rows | pd | 3 | 217 | 72 | 88 | |
+| mersteer | rows | wake | 2 | 207 | 104 | 110 | |
 | mersteer | rows | logic, flow | 2 | not printed | | | |
-| mersteer | fault binary_gates_swapped | sfdr | 3 | 344 | 115 | 123 | 60 |
-| mersteer | fault boost_wrong_enable | pd | 3 | 180 | 60 | 86 | |
+| mersteer | fault binary_gates_swapped | sfdr | 3 | 344 | 115 | 124 | 60 |
+| mersteer | fault boost_wrong_enable | pd | 3 | 199 | 66 | 93 | |
 | mersteer | fault sequencer_count_short | logic | 1 | not printed | | | |
-| csarray | rows | wake | 3 | 371 | 124 | 126 | |
-| all | | | 172 | 22,476 | | | |
+| csarray | rows | wake | 3 | 366 | 122 | 124 | |
+| all | | | 172 | 22,709 | | | |
 
-The logic and flow benches print no CPU figure. Their CPU, with pytest's, is in the 387.8
-CPU-minutes of the test command but not in the 374.6 of the table.
+The logic and flow benches print no CPU figure. Their CPU, with pytest's, is in the 392.2
+CPU-minutes of the test command but not in the 378.5 of the table.
 
-CI takes twice the 30 minutes it aims at and nearly twice the 200 CPU-minutes, and
+CI takes nearly twice the 30 minutes it aims at and nearly twice the 200 CPU-minutes, and
 `signoff/pending` lists both, with the benches whose runs miss their budget. Each figure above
 was measured with every core busy, and the same deck costs about 1.4 to 1.8 times more CPU then
 than on a lightly loaded machine (the fit's transient at tt: 77 to 81 s beside light runs, 109 s
