@@ -4,7 +4,6 @@ import importlib.util
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "sequencer" / "sequencer.spice"
 
 
 def load_generator():
@@ -16,8 +15,9 @@ def load_generator():
 
 def test_registers_named_as_in_the_netlist():
     # The release deck sets flip-flops by instance name, so a resynthesised sequencer must keep them
-    assert NETLIST.is_file(), f"{NETLIST} is missing; run make sequencer"
-    load_generator().check_registers(NETLIST)
+    generator = load_generator()
+    assert generator.SEQUENCER.is_file(), f"{generator.SEQUENCER} is missing; run make sequencer"
+    generator.check_registers(generator.SEQUENCER)
 
 
 def test_start_count_holds_force():
