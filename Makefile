@@ -5,9 +5,13 @@ JOBS ?= $(shell nproc)
 GENERATED = netlist/csarray.spice netlist/decoder.spice netlist/mersteer.spice \
             benches/release.sp benches/lin.sp benches/decoder.sp benches/cell.sp benches/noise.sp
 
-.PHONY: all setup netlists sequencer layout tables test pytest signoff burst-tt blocks crossings gradient datasheet clean
+.PHONY: jobs all setup netlists sequencer layout tables test pytest signoff burst-tt blocks crossings gradient datasheet clean
 
 all: netlists sequencer layout
+
+# Parallel runs of each sign-off configuration
+jobs:
+	@echo $(JOBS)
 
 # Python packages of the measurement code
 setup:

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from . import reference as reference_deck
+
 FIGURE = re.compile(r"^\s*(\w*cpu_s)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -50,13 +52,16 @@ def collect(output):
     return table
 
 
-def render(name, table):
-    lines = [f"{name}:", "| Part | Bench | Runs | CPU s | Largest run s | Runs without a CPU figure |", "|---|---|---|---|---|---|"]
+def render(name, table, unit_s):
+    """The table in CPU seconds and in units of the reference deck's CPU seconds (unit_s)."""
+    lines = [f"{name}:", "| Part | Bench | Runs | CPU s | CPU, reference units | Largest run s | Runs without a CPU figure |",
+             "|---|---|---|---|---|---|---|"]
     total = 0.0
     for (part, bench), entry in sorted(table.items()):
         total += entry["cpu_s"]
-        lines.append(f"| {part} | {bench} | {entry['runs']} | {entry['cpu_s']:.0f} | {entry['largest_s']:.0f} | {entry['unmeasured']} |")
-    lines.append(f"| all | | {sum(entry['runs'] for entry in table.values())} | {total:.0f} | | "
+        lines.append(f"| {part} | {bench} | {entry['runs']} | {entry['cpu_s']:.0f} | {entry['cpu_s'] / unit_s:.1f} | "
+                     f"{entry['largest_s']:.0f} | {entry['unmeasured']} |")
+    lines.append(f"| all | | {sum(entry['runs'] for entry in table.values())} | {total:.0f} | {total / unit_s:.1f} | | "
                  f"{sum(entry['unmeasured'] for entry in table.values())} |")
     return "\n".join(lines), total
 
@@ -64,17 +69,21 @@ def render(name, table):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("outputs", nargs="+", help="sign-off output folders, such as build/signoff/mersteer")
+    parser.add_argument("--reference", default="build/reference.txt", help="figure of python3 -m mersteer.reference")
     args = parser.parse_args(argv)
     grand = 0.0
     try:
+        unit_s = reference_deck.read(args.reference)
+        print(f"cost: one reference unit is {unit_s:.3f} CPU seconds ({args.reference})")
         for output in args.outputs:
-            text, total = render(Path(output).name, collect(output))
+            text, total = render(Path(output).name, collect(output), unit_s)
             print(text)
             grand += total
-    except CostError as error:
+    except (CostError, reference_deck.ReferenceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"cost: {grand:.0f} CPU seconds ({grand / 60:.1f} CPU-minutes) of simulation in the runs above")
+    print(f"cost: {grand:.0f} CPU seconds ({grand / 60:.1f} CPU-minutes), {grand / unit_s:.0f} reference units, "
+          "of simulation in the runs above")
     return 0
 
 

@@ -29,10 +29,12 @@ def test_known_sums(output):
     assert table[("rows", "burst")]["cpu_s"] == pytest.approx(757.5)
     assert table[("binary_gates_swapped", "sfdr")]["cpu_s"] == pytest.approx(51.0)
     assert table[("rows", "pd")] == {"runs": 1, "cpu_s": 0.0, "largest_s": 0.0, "unmeasured": 1}
-    text, total = cost.render("mersteer", table)
+    text, total = cost.render("mersteer", table, 2.5)
     print(text)
     assert total == pytest.approx(42.5 + 757.5 + 51.0)
-    assert "| rows | pd | 1 | 0 | 0 | 1 |" in text
+    assert "| rows | pd | 1 | 0 | 0.0 | 0 | 1 |" in text
+    assert "| rows | lin | 2 | 42 | 17.0 | 30 | 0 |" in text
+    assert "| all | | 5 | 851 | 340.4 | | 1 |" in text
 
 
 def test_largest_run_in_both_orders(tmp_path):
@@ -56,8 +58,27 @@ def test_missing_log_fails(output):
         cost.collect(output)
 
 
-def test_unfinished_run_fails(output):
+def test_unfinished_run_fails(output, tmp_path):
+    reference = tmp_path / "reference.txt"
+    reference.write_text("reference_cpu_s = 5.0\n")
+    assert cost.main([str(output), "--reference", str(reference)]) == 0
     (output / "report.json").unlink()
     with pytest.raises(cost.CostError, match="report.json"):
         cost.collect(output)
-    assert cost.main([str(output)]) == 1
+    assert cost.main([str(output), "--reference", str(reference)]) == 1
+
+
+def test_reference_units(output, tmp_path, capsys):
+    reference = tmp_path / "reference.txt"
+    for seconds, units in (("4.0", "213 reference units"), ("10.0", "85 reference units")):
+        reference.write_text(f"reference_cpu_s = {seconds}\ncopies = 8\n")
+        assert cost.main([str(output), "--reference", str(reference)]) == 0
+        assert units in capsys.readouterr().out
+
+
+def test_missing_or_garbled_reference_fails(output, tmp_path):
+    reference = tmp_path / "reference.txt"
+    assert cost.main([str(output), "--reference", str(reference)]) == 1
+    for text in ("reference_cpu_s = 5,0\n", "reference_cpu_s = 0\n", "copies = 8\n"):
+        reference.write_text(text)
+        assert cost.main([str(output), "--reference", str(reference)]) == 1
