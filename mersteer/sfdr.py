@@ -45,7 +45,7 @@ def play(folder, params):
     tone = tone_codes()
     preamble = [MID] * schedule.wake_periods + tone[-PREROLL:]
     codes = preamble + tone
-    print(f"sfdr: model on {len(codes)} periods at {POINTS} points a period", flush=True)
+    print(f"sfdr: model on {len(codes)} periods at {POINTS} points a period with {Path(params).name}", flush=True)
     waveform, seconds = model.run(folder, codes, params, period_ns=schedule.period_ns, start_ns=schedule.start_ns,
                                   en_ns=schedule.en_ns, points=POINTS)
     print(f"model_cpu_s = {seconds:.1f}", flush=True)
@@ -64,14 +64,19 @@ def main(argv=None):
             fit.write_parameters(params, statics, dynamics)
         else:
             folder = Path(os.environ["SIGNOFF_DIR"])
-            params, _, _, cpu = fit.run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+            params, _, dynamics, cpu = fit.run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
             print(f"cpu_s = {cpu:.1f}")
+            print("\n".join(fit.handover_lines(dynamics)))
         current = play(folder, params)
         sfdr, sndr, spur = spectrum.measure(current, POINTS)
         np.save(folder / "tone.npy", current)
+
+        # The same tone on the static levels alone shows what the dynamic terms take away
+        static, _, _ = spectrum.measure(play(folder / "static", fit.static_parameters(params, folder / "static.params")), POINTS)
     except (RecordError, fit.FitError, model.ModelError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    print(f"sfdr_static_dbc = {static:.3f}")
     print(f"sfdr_dbc = {sfdr:.3f}")
     print(f"sndr_db = {sndr:.3f}")
     print(f"spur_mhz = {spur / 1e6:.3f}")

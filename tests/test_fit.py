@@ -146,4 +146,113 @@ def test_parameter_file_round_trip(tmp_path):
     assert values["unary_63_n"] == pytest.approx(62.4e-6)
     assert values["binary_0_p"] == pytest.approx(62.5e-6)
     assert values["tau_ns"] == pytest.approx(KNOWN["tau_ns"])
-    assert len(values) == 19 + 2 * 63
+    assert len(values) == 19 + 2 * 63 + len(fit.HANDOVER_TERMS)
+    assert values["handover_on_b0"] == 0.0
+
+
+def gate_record(times, codes=fit.CODES, vdd=1.8, fall_ns=0.4):
+    """Gate voltages whose off-going gate falls linearly through the supply, crossing 0.7 vdd at the given times."""
+    time_ns = np.arange(0.0, fit.stop_ns(codes), 0.005)
+    gates = {}
+    for cell in fit.CELLS:
+        on = fit.cell_on(codes[0], cell)
+        p_gate, n_gate = np.full(len(time_ns), vdd if on else 0.0), np.full(len(time_ns), 0.0 if on else vdd)
+        for index in range(1, len(codes)):
+            now = fit.cell_on(codes[index], cell)
+            if now == on:
+                continue
+            edge = fit.ck_ns(index)
+            cross = edge + times[(index, cell)]
+            fall = np.clip(vdd * (0.7 + (cross - time_ns) / fall_ns), 0.0, vdd)
+            rise = np.clip(vdd * (time_ns - edge) / 0.1, 0.0, vdd)
+            later = time_ns >= edge
+            falling, rising = (n_gate, p_gate) if now else (p_gate, n_gate)
+            falling[later] = fall[later]
+            rising[later] = rise[later]
+            on = now
+        gates[cell] = (p_gate, n_gate)
+    return time_ns, gates
+
+
+def known_times(trend_ps=-24.0, spread_ps=10.0, shift_ps=60.0):
+    """Handover times with a known trend, a known spread about it and a known shift in smaller steps."""
+    rng = np.random.default_rng(3)
+    wobble = rng.standard_normal(63)
+    order = np.arange(1, 64)
+    wobble -= np.polyval(np.polyfit(order, wobble, 1), order)
+    wobble *= spread_ps / np.sqrt(np.mean(wobble ** 2))
+    times = {}
+    for index in range(1, len(fit.CODES)):
+        moved = fit.moved_cells(fit.CODES[index - 1], fit.CODES[index])
+        for cell in moved:
+            base = 0.6 if cell.startswith("b") else 0.6 + (trend_ps * (int(cell) - 1) / 62 + wobble[int(cell) - 1]) * 1e-3
+            times[(index, cell)] = base + shift_ps * 1e-3 * (65 - len(moved)) / 64
+    return times
+
+
+def test_handover_times_are_read():
+    times = known_times()
+    time_ns, gates = gate_record(times)
+    found = fit.handover_times(time_ns, gates, 1.8)
+    assert set(found) == set(times)
+    worst = max(abs(found[key] - times[key]) for key in times)
+    print(f"handover times read within {worst * 1e3:.4f} ps")
+    assert worst < 1e-4
+
+
+def test_missing_fall_fails():
+    times = known_times()
+    time_ns, gates = gate_record(times)
+    p_gate, n_gate = gates["17"]
+    gates["17"] = (p_gate, np.full(len(time_ns), 1.8))
+    with pytest.raises(RecordError, match="cell 17"):
+        fit.handover_times(time_ns, gates, 1.8)
+
+
+@pytest.mark.parametrize("trend_ps, shift_ps", [(-24.0, 60.0), (30.0, -20.0)])
+def test_handover_figures(trend_ps, shift_ps):
+    times = known_times(trend_ps, 10.0, shift_ps)
+    terms, figures = fit.handover_terms(times)
+    print("handover figures:", {name: round(value, 3) for name, value in figures.items()})
+    for direction in ("on", "off"):
+        assert figures[f"handover_trend_{direction}_ps"] == pytest.approx(trend_ps, abs=1e-6)
+        assert figures[f"handover_spread_{direction}_ps"] == pytest.approx(10.0, abs=1e-6)
+        assert terms[f"step_shift_{direction}_ns"] == pytest.approx(shift_ps * 1e-3 / 64, rel=1e-6)
+    # Unit steps (1 cell), half steps (33) and boundary steps (3) hold the smaller steps' unary cells
+    half = shift_ps * 32 / 64
+    unit, boundary = shift_ps, shift_ps * 62 / 64
+    assert figures["handover_shift_on_ps"] == pytest.approx((unit + 31 * half + boundary) / 33, rel=1e-6)
+    assert terms["handover_on_1"] - terms["handover_off_63"] == pytest.approx(times[(4, "1")] - times[(5, "63")], abs=1e-12)
+    mean = np.mean([times[(index, str(k))] for index in (4, 5) for k in range(1, 64)])
+    assert terms["handover_on_b1"] == pytest.approx(times[(4, "b1")] - mean, abs=1e-12)
+
+
+def test_onsets_add_single_cells():
+    # Two cells at offsets of -40 and +60 ps sum to the two single-cell responses
+    nonlinear = (KNOWN["t_delay_ns"], KNOWN["tau_ns"], KNOWN["ring_ghz"], KNOWN["ring_damping_per_ns"], KNOWN["glitch_t0_ns"])
+    time = np.arange(fit.WINDOW_NS[0], fit.WINDOW_NS[1], fit.RESAMPLE_NS)
+    record = fit.Step(time, np.zeros(len(time)), 2 * UNIT_A, 2, 0, [fit.Onset(-0.04, UNIT_A, True), fit.Onset(0.06, UNIT_A, True)])
+    known, columns = fit.unit_design(record, nonlinear)
+    expected_known, expected_columns = 0.0, 0.0
+    for shift in (-0.04, 0.06):
+        single = fit.Step(time, np.zeros(len(time)), UNIT_A, 1, 0)
+        part_known, part_columns = fit.unit_design(single, (nonlinear[0] + shift, *nonlinear[1:]))
+        expected_known, expected_columns = expected_known + part_known, expected_columns + part_columns
+    print(f"onsets against single cells: {np.max(np.abs(known - expected_known)) * 1e9:.4f} nA")
+    assert np.allclose(known, expected_known, atol=UNIT_A * 1e-3)
+    assert np.allclose(columns, expected_columns, atol=np.max(np.abs(expected_columns)) * 1e-2)
+
+
+def test_static_parameters_zero_every_dynamic_term(tmp_path):
+    source = CASES / "model_known.params"
+    static = fit.read_parameters(fit.static_parameters(source, tmp_path / "static.params"))
+    known = fit.read_parameters(source)
+    assert set(static) == set(known)
+    for name, value in static.items():
+        if name in fit.DYNAMIC_TERMS:
+            assert value == 0.0, name
+        else:
+            assert value == known[name], name
+    assert known["glitch_in_fc"] != 0 and known["unary_5_p"] != 0
+    with pytest.raises(FileNotFoundError):
+        fit.static_parameters(tmp_path / "absent.params", tmp_path / "out.params")

@@ -171,3 +171,69 @@ def test_short_output_fails():
 def test_garbled_output_fails():
     with pytest.raises(RecordError, match="not a row of numbers"):
         model.read_output(CASES / "model_out_garbled.txt")
+
+
+def handover_parameters(path, offsets, shift_on=0.0, shift_off=0.0):
+    """The known terms with a handover for every cell in both directions."""
+    terms = dict(fit.read_parameters(KNOWN), ring_rel=0.2, ring_phase_rad=0.4)
+    for index, cell in enumerate(fit.CELLS):
+        terms[f"handover_on_{cell}"] = offsets[index]
+        terms[f"handover_off_{cell}"] = -0.5 * offsets[index]
+    terms["step_shift_on_ns"] = shift_on
+    terms["step_shift_off_ns"] = shift_off
+    path.write_text("".join(f"{name} {value:.9e}\n" for name, value in terms.items()))
+    return terms
+
+
+def expected_edge(terms, before, after, local_ns):
+    """One edge's output on outp from eqs. 1, 2 and 4, each moved cell at its own onset, without the clock term."""
+    moved = fit.moved_cells(before, after)
+    total = np.full_like(local_ns, static(after)[0])
+    for cell, turns_on in moved.items():
+        name = f"unary_{cell}_p" if cell.isdigit() else f"binary_{cell[1]}_p"
+        step = terms[name] if turns_on else -terms[name]
+        direction = "on" if turns_on else "off"
+        shift = terms[f"handover_{direction}_{cell}"] + terms[f"step_shift_{direction}_ns"] * (65 - len(moved))
+        local = local_ns - terms["t_delay_ns"] - shift
+        ring = terms["ring_rel"] * np.exp(-terms["ring_damping_per_ns"] * local) * np.sin(2 * np.pi * terms["ring_ghz"] * local + terms["ring_phase_rad"])
+        remainder = np.where(local < 0, 1.0, np.exp(-np.clip(local, 0, None) / terms["tau_ns"]) - ring)
+        area = terms["glitch_in_fc"] if turns_on else terms["glitch_out_fc"]
+        total += -step * remainder + area * 1e-6 * fit.triangle(local, terms["glitch_t0_ns"])
+    return total
+
+
+@pytest.mark.parametrize("before, after, shift_on, shift_off", [(0x00, 0xFF, 0.0, 0.0), (0xFF, 0x00, 0.0, 0.0),
+                                                                (0x40, 0x7C, 0.004, 0.0), (0x7C, 0x40, 0.0, 0.004)])
+def test_cells_start_at_their_handover(tmp_path, before, after, shift_on, shift_off):
+    rng = np.random.default_rng(7)
+    offsets = rng.uniform(-0.15, 0.15, 65)
+    terms = handover_parameters(tmp_path / "handover.params", offsets, shift_on, shift_off)
+    codes = [0xFF] * (wake_count() + 6) + [before, before, after, after]
+    points = 400
+    wave, _ = model.run(tmp_path, codes, tmp_path / "handover.params", points=points, offset_ns=0.0)
+    edge = START + (len(codes) - 2 + 1) * PERIOD + PERIOD / 3 - 0.1
+    span = (wave.time_ns > edge + 0.01) & (wave.time_ns < edge + PERIOD - 0.05)
+    local = wave.time_ns[span] - edge
+    expected = expected_edge(terms, before, after, local) + terms["clock_p_fc"] * 1e-6 * fit.triangle(local - terms["t_delay_ns"], terms["glitch_t0_ns"])
+    # The written instants are rounded to 1 fs, so the difference may reach the slope times a few fs
+    allowed = 5e-6 * np.abs(np.gradient(expected, local)) + 2e-9
+    error = np.abs(wave.outp[span] - expected)
+    print(f"0x{before:02x} to 0x{after:02x}: largest difference from the equations {error.max() * 1e9:.3f} nA "
+          f"over {span.sum()} points, {np.max(error / allowed):.2f} of the allowance")
+    assert np.all(error < allowed)
+
+
+def test_late_handover_moves_the_area(tmp_path):
+    # A unit step whose cell hands over 0.2 ns late carries 0.2 ns of its current less on outp
+    codes = [0xFF] * (wake_count() + 6) + [0x00, 0x00, 0x04, 0x04]
+    areas = []
+    for late in (0.0, 0.2):
+        offsets = np.zeros(65)
+        offsets[0] = late
+        handover_parameters(tmp_path / "late.params", offsets)
+        wave, _ = model.run(tmp_path, codes, tmp_path / "late.params", points=400, offset_ns=0.0)
+        onset = START + (len(codes) - 1) * PERIOD + PERIOD / 3 - 0.1
+        span = (wave.time_ns >= onset) & (wave.time_ns < onset + PERIOD - 0.2)
+        areas.append(np.sum(wave.outp[span] - wave.outp[span][-1]) * (PERIOD / 400) * 1e6)
+    print(f"unit step area: {areas[0]:.2f} fC on time, {areas[1]:.2f} fC 0.2 ns late")
+    assert areas[1] - areas[0] == pytest.approx(-TERMS["unary_1_p"] * 0.2e-9 * 1e15, abs=0.5)

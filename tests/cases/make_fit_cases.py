@@ -41,5 +41,6 @@ lines += ["base_p 1.0e-06", "base_n 2.0e-06"]
 for k in range(1, 64):
     lines += [f"unary_{k}_p {62.5e-6 * (1 + 0.001 * k):.9e}", f"unary_{k}_n {62.0e-6 * (1 + 0.002 * k):.9e}"]
 lines += ["binary_1_p 3.1e-05", "binary_1_n 3.2e-05", "binary_0_p 1.55e-05", "binary_0_n 1.6e-05"]
+lines += [f"{name} 0.0" for name in fit.HANDOVER_TERMS]
 write("model_known.params", "\n".join(lines) + "\n")
 write("model_missing_cell.params", "\n".join(line for line in lines if not line.startswith("unary_17_n")) + "\n")
