@@ -461,6 +461,62 @@ def save(figure, target):
     print(f"datasheet: wrote {target}")
 
 
+# Spectral figures by corner
+
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eEinfa]+)$", re.M)
+
+
+def log_figures(path):
+    """Figures printed as name = number in a command bench's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such log")
+    figures = {}
+    for name, text in FIGURE_LINE.findall(path.read_text(errors="replace")):
+        try:
+            figures[name] = float(text)
+        except ValueError:
+            raise RecordError(f"{path}: {name} = {text!r} is not a number") from None
+    return figures
+
+
+def spectral_rows(spec_folder, corners):
+    """Per corner: the model's SFDR with mismatch (worst sample), on the static levels alone, and
+    nominal, then the transistors' and the model's largest dynamic-residue harmonic (tone bench)."""
+    rows = []
+    for corner in corners:
+        sfdr_runs = run_folders(spec_folder / "sfdr", corner) if (spec_folder / "sfdr").is_dir() else []
+        samples = [log_figures(folder / "command.log") for folder in sfdr_runs if "_sample_" in folder.name]
+        nominal = [log_figures(folder / "command.log") for folder in sfdr_runs if "_sample_" not in folder.name]
+        tone = spec_folder / "tone" / corner / "command.log"
+        tone_figures = log_figures(tone) if tone.is_file() else {}
+        if not samples and not tone_figures:
+            continue
+
+        def least(figures, name):
+            found = [entry[name] for entry in figures if name in entry]
+            if len(found) != len(figures):
+                raise RecordError(f"{spec_folder / 'sfdr'}: a {corner} run prints no {name}")
+            return f"{min(found):.1f}" if found else NOT_RUN
+
+        def tone_value(name):
+            return f"{tone_figures[name]:.1f}" if name in tone_figures else NOT_RUN
+
+        rows.append([corner, least(samples, "sfdr_dbc"), least(samples, "sfdr_static_dbc"), least(nominal, "sfdr_dbc"),
+                     tone_value("transistor_dbc"), tone_value("model_dbc")])
+    return rows
+
+
+def spectral_rst(rows):
+    header = ["Corner", "Model SFDR, mismatch (dBc)", "Static levels alone (dBc)", "Model SFDR, nominal (dBc)",
+              "Transistors' dynamic residue (dBc)", "Model's dynamic residue (dBc)"]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
 # Document parts
 
 def part(name, text):
@@ -531,9 +587,11 @@ def generate(run, out, commit, date, config=CONFIG, root=ROOT, folder_name=None)
         parts.append(part("spectrum", figure_rst("datasheet_spectrum.png",
                                                  f"Spectrum of the model at tt, {sample}, the lowest SFDR of the tt "
                                                  f"samples.")))
+        parts.append(part("dynamics", spectral_rst(spectral_rows(spec_folder, corners))))
     else:
         (out / "datasheet_spectrum.png").unlink(missing_ok=True)
         parts.append(part("spectrum", "The sfdr bench was not run, so no spectrum is shown."))
+        parts.append(part("dynamics", "The sfdr bench was not run, so no SFDR figures are shown."))
 
     # Write the results
     run_text = (f"The figures and curves come from ``signoff run`` in ``{name}``, at commit {commit} on {date}. "

@@ -54,7 +54,10 @@ def add_sfdr(run, figures, tones):
     table = run / "spec" / "table.md"
     table.write_text(table.read_text().replace("|  | dBc |  |  |  | not measured", "| 52 | dBc | tt sample 2 | 52 | 55 | met on the model"))
     for sample in (1, 2):
-        (run / "spec" / "sfdr" / f"tt_sample_{sample}").mkdir(parents=True)
+        folder = run / "spec" / "sfdr" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        figure = figures.get(sample, 60.0)
+        (folder / "command.log").write_text(f"fit: static run\nsfdr_static_dbc = {figure + 1.5}\nsfdr_dbc = {figure}\n")
     for sample, record in tones.items():
         np.save(run / "spec" / "sfdr" / f"tt_sample_{sample}" / "tone.npy", record)
 
@@ -216,3 +219,25 @@ def test_command_reports_failure(run, capsys):
     assert datasheet.main(argv) == 1
     assert "values.csv: no such file" in capsys.readouterr().err
     assert datasheet.main(argv[:2] + ["garbled"] + argv[3:]) == 2
+
+
+@pytest.mark.parametrize("figures", [{1: 55.0, 2: 52.0}, {1: 52.0, 2: 55.0}])
+def test_spectral_rows_take_the_worst_sample(run, figures):
+    add_sfdr(run, figures, {})
+    tone_folder = run / "spec" / "tone" / "tt"
+    tone_folder.mkdir(parents=True)
+    (tone_folder / "command.log").write_text("transistor_dbc = -54.93\nmodel_dbc = -56.1\ndifference_db = -1.17\n")
+    rows = datasheet.spectral_rows(run / "spec", ["tt", "ss"])
+    print("spectral rows:", rows)
+    assert rows == [["tt", "52.0", "53.5", datasheet.NOT_RUN, "-54.9", "-56.1"]]
+    assert "Transistors' dynamic residue (dBc)" in datasheet.spectral_rst(rows)
+
+
+def test_spectral_rows_missing_figure_fails(run):
+    add_sfdr(run, {1: 55.0, 2: 52.0}, {})
+    (run / "spec" / "sfdr" / "tt_sample_2" / "command.log").write_text("sfdr_dbc = 52.0\n")
+    with pytest.raises(RecordError, match="no sfdr_static_dbc"):
+        datasheet.spectral_rows(run / "spec", ["tt"])
+    (run / "spec" / "sfdr" / "tt_sample_2" / "command.log").write_text("sfdr_static_dbc = 5x\nsfdr_dbc = 52.0\n")
+    with pytest.raises(RecordError):
+        datasheet.spectral_rows(run / "spec", ["tt"])
