@@ -156,20 +156,15 @@ def residue_difference(model_dbc, transistor_dbc, floor_dbc=FLOOR_DBC):
 
 # Bench
 
-# Tone codes played to the transistors ahead of the record. The record's first step then comes
-# from the tone's own last code, and the start from the zero code has settled.
-TRANSISTOR_PREROLL = int(os.environ.get("MERSTEER_TONE_PREROLL", PREROLL))
-
-
-def tone_with_preroll(preroll=PREROLL):
+def tone_with_preroll():
     """The tone's last codes, then the tone, as the sfdr bench plays them to the model."""
     codes = tone_codes(PERIODS, CYCLES)
-    return codes[-preroll:] + codes
+    return codes[-PREROLL:] + codes
 
 
 def transistor_averages(folder, header, netlist):
     """Period averages of the fit's block through the tone, started at the zero code; returns them and the CPU seconds."""
-    sequence = [0x00] + tone_with_preroll(TRANSISTOR_PREROLL)
+    sequence = [0x00] + tone_with_preroll()
     start = fit.read_operating_point(folder / "fit_op.raw")
     # An 80 ps step bound read the transistors' residue within 0.06 dB of a 40 ps one (-57.98
     # against -57.91 dBc at tt) on 23 % fewer time points.
@@ -179,7 +174,7 @@ def transistor_averages(folder, header, netlist):
     cpu = spice.run(folder, deck, "tone_tran")
     time, (outp, outn) = read_wrdata(folder / "tone_tran.dat", 2)
     time_ns = time * 1e9
-    first = 1 + TRANSISTOR_PREROLL
+    first = 1 + PREROLL
     edges = [fit.ck_ns(first + index) for index in range(PERIODS + 1)]
     return period_averages(time_ns, outp - outn, edges), cpu
 
@@ -212,7 +207,7 @@ def main(argv=None):
             params = folder / "mersteer_dac.params"
             fit.write_parameters(params, statics, dynamics)
             time, (outp, outn) = read_wrdata(folder / "tone_tran.dat", 2)
-            edges = [fit.ck_ns(1 + TRANSISTOR_PREROLL + index) for index in range(PERIODS + 1)]
+            edges = [fit.ck_ns(1 + PREROLL + index) for index in range(PERIODS + 1)]
             transistors, cpu = period_averages(time * 1e9, outp - outn, edges), 0.0
         else:
             folder = Path(os.environ["SIGNOFF_DIR"])

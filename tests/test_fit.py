@@ -151,7 +151,7 @@ def test_parameter_file_round_trip(tmp_path):
 
 
 def gate_record(times, codes=fit.CODES, vdd=1.8, fall_ns=0.4):
-    """Gate voltages whose off-going gate falls linearly through the supply, crossing 0.7 vdd at the given times."""
+    """Gate voltages whose off-going gate falls linearly through the supply, crossing the handover level at the given times."""
     time_ns = np.arange(0.0, fit.stop_ns(codes), 0.005)
     gates = {}
     for cell in fit.CELLS:
@@ -163,7 +163,7 @@ def gate_record(times, codes=fit.CODES, vdd=1.8, fall_ns=0.4):
                 continue
             edge = fit.ck_ns(index)
             cross = edge + times[(index, cell)]
-            fall = np.clip(vdd * (0.7 + (cross - time_ns) / fall_ns), 0.0, vdd)
+            fall = np.clip(vdd * (fit.HANDOVER_LEVEL + (cross - time_ns) / fall_ns), 0.0, vdd)
             rise = np.clip(vdd * (time_ns - edge) / 0.1, 0.0, vdd)
             later = time_ns >= edge
             falling, rising = (n_gate, p_gate) if now else (p_gate, n_gate)
