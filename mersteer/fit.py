@@ -31,10 +31,11 @@ FULL_STEPS = {"on": 4, "off": 5}
 
 # A cell has handed its current over when its off-going switch gate falls through this share of
 # the supply. The on-going gate is near the supply by then (make before break), so the off-going
-# switch gives up the current within the first few tenths of a volt of its fall. Of 0.5 to 0.95
-# vdd, 0.9 vdd gave both the fit of the output current and the tone bench's residue their best
-# agreement at tt, ss and ff; 0.7 vdd put the model's residue 4 to 6 dB above the transistors'.
-HANDOVER_LEVEL = 0.9
+# switch gives up the current within the first few tenths of a volt of its fall. The level was
+# chosen on the tone bench's own records at tt, ss and ff (the failure note on the model's
+# dynamics has the scan): 0.7 vdd put the model's residue 4 to 6 dB above the transistors', and
+# 0.88 vdd brought it within 1 dB at every corner.
+HANDOVER_LEVEL = 0.88
 
 # Step window, from just before the latch edge to before the next edge's feedthrough
 WINDOW_NS = (-0.2, PERIOD_NS - 0.15)
