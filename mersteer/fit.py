@@ -30,12 +30,11 @@ BOUNDARY_STEPS = {"boundary_up": 7, "boundary_down": 8}
 FULL_STEPS = {"on": 4, "off": 5}
 
 # A cell has handed its current over when its off-going switch gate falls through this share of
-# the supply. The on-going gate is near the supply by then (make before break), so the off-going
-# switch gives up the current within the first few tenths of a volt of its fall. The level was
-# chosen on the tone bench's own records at tt, ss and ff (the failure note on the model's
-# dynamics has the scan): 0.7 vdd put the model's residue 4 to 6 dB above the transistors', and
-# 0.88 vdd brought it within 1 dB at every corner.
-HANDOVER_LEVEL = 0.88
+# the supply, the same level for every cell. The level was chosen on the tone bench's own records
+# at tt, ss and ff (the failure note on the model's dynamics has the scan): with the step share
+# fitted, 0.7 to 0.8 vdd put the model's residue within the row at every corner, and 0.75 vdd,
+# the middle of that span, leaves the most room to both ends of it.
+HANDOVER_LEVEL = 0.75
 
 # Step window, from just before the latch edge to before the next edge's feedthrough
 WINDOW_NS = (-0.2, PERIOD_NS - 0.15)
@@ -233,9 +232,13 @@ class Step:
 
 @dataclasses.dataclass
 class Onset:
+    """A moved cell: its handover in the full-scale step against the reference, the later
+    handover of this smaller step against that, its current and its direction."""
+
     offset_ns: float
     current: float
     into: bool
+    shift_ns: float = 0.0
 
 
 def counts(before, after):
@@ -360,7 +363,8 @@ def handover_terms(times, codes=CODES):
 
 
 def attach_onsets(records, times, reference_ns, statics, codes=CODES):
-    """Give each step record the measured handover of its moved cells, against the reference time.
+    """Give each step record the measured handover of its moved cells: each cell's time in the
+    full-scale step against the reference time, and the shift of this step against that.
 
     Each cell carries its static current. Where every moved cell goes the same way, the currents
     are scaled to the record's own step, so the settling term meets the level after the edge.
@@ -374,10 +378,11 @@ def attach_onsets(records, times, reference_ns, statics, codes=CODES):
         for cell, turns_on in moved_cells(codes[index - 1], codes[index]).items():
             into = turns_on == (side == "p")
             current = statics[f"cell_{side}"][CELLS.index(cell)]
-            cells.append(Onset(times[(index, cell)] - reference_ns, current if into else -current, into))
+            full = times[(FULL_STEPS["on" if turns_on else "off"], cell)]
+            cells.append(Onset(full - reference_ns, current if into else -current, into, times[(index, cell)] - full))
         total = sum(onset.current for onset in cells)
         if len({onset.into for onset in cells}) == 1 and total != 0:
-            cells = [Onset(onset.offset_ns, onset.current * record.delta / total, onset.into) for onset in cells]
+            cells = [dataclasses.replace(onset, current=onset.current * record.delta / total) for onset in cells]
         record.onsets = cells
     return records
 
@@ -406,14 +411,15 @@ def shapes(time_ns, delay, tau, frequency, damping, width):
     return settle, envelope * np.sin(angle), envelope * np.cos(angle), triangle(local, width)
 
 
-def kernels(record):
+def kernels(record, share):
     """Weights of the moved cells' onsets on the record's grid: signed current, cells in, cells out.
 
-    Each onset is split between the two nearest samples. Returns the first sample offset and the
-    three rows of weights.
+    A cell starts at its full-scale offset plus share times its shift in this step. Each onset is
+    split between the two nearest samples. Returns the first sample offset and the three rows of
+    weights.
     """
     spacing = record.time_ns[1] - record.time_ns[0]
-    position = np.array([onset.offset_ns for onset in record.onsets]) / spacing
+    position = np.array([onset.offset_ns + share * onset.shift_ns for onset in record.onsets]) / spacing
     first = int(np.floor(position.min()))
     weights = np.zeros((3, int(np.floor(position.max())) - first + 2))
     for onset, place in zip(record.onsets, position):
@@ -432,17 +438,17 @@ def unit_design(record, nonlinear):
     convolving the shapes with the onsets' weights on a grid widened to hold every shift.
     """
     if not record.onsets:
-        settle, ring_sin, ring_cos, glitch = shapes(record.time_ns, *nonlinear)
+        settle, ring_sin, ring_cos, glitch = shapes(record.time_ns, *nonlinear[:5])
         columns = np.column_stack([record.delta * ring_sin, record.delta * ring_cos,
                                    record.cells_in * glitch, record.cells_out * glitch])
         return record.delta * settle, columns
-    first, weights = kernels(record)
+    first, weights = kernels(record, nonlinear[5])
     last = first + weights.shape[1] - 1
     spacing = record.time_ns[1] - record.time_ns[0]
     size = len(record.time_ns)
     before, after = max(last, 0), max(-first, 0)
     widened = record.time_ns[0] + spacing * np.arange(-before, size + after)
-    settle, ring_sin, ring_cos, glitch = shapes(widened, *nonlinear)
+    settle, ring_sin, ring_cos, glitch = shapes(widened, *nonlinear[:5])
 
     def spread(shape, row):
         return np.convolve(shape, weights[row])[before - first:before - first + size]
@@ -498,8 +504,10 @@ RING_FLOOR_GHZ = 0.5
 # Range of each nonlinear term. The ring frequency has a floor, because at ss the fit would
 # otherwise turn the ring into a second slow exponential of nearly zero frequency. The glitch's
 # width has no fixed ceiling: it must end GLITCH_GAP_NS before the next latch edge.
+# The share of a smaller step's later gate handover that its current follows lies on a linear
+# scale from none to all.
 BOUNDS = {"t_delay_ns": (0.0, 2.0), "tau_ns": (0.005, 1.0), "ring_ghz": (RING_FLOOR_GHZ, 40.0),
-          "ring_damping_per_ns": (0.1, 200.0), "glitch_t0_ns": (0.002, None)}
+          "ring_damping_per_ns": (0.1, 200.0), "glitch_t0_ns": (0.002, None), "step_share": (0.0, 1.0)}
 GLITCH_GAP_NS = 0.05
 NONLINEAR = list(BOUNDS)
 
@@ -528,11 +536,12 @@ def unpack(x):
     low, high = BOUNDS["t_delay_ns"]
     delay = low + (high - low) * squash(x[0])
     ranges = [BOUNDS[name] for name in NONLINEAR[1:4]] + [(BOUNDS["glitch_t0_ns"][0], widest_glitch(delay))]
-    rest = [math.exp(math.log(low) + (math.log(high) - math.log(low)) * squash(value)) for value, (low, high) in zip(x[1:], ranges)]
-    return (delay, *rest)
+    rest = [math.exp(math.log(low) + (math.log(high) - math.log(low)) * squash(value)) for value, (low, high) in zip(x[1:5], ranges)]
+    low, high = BOUNDS["step_share"]
+    return (delay, *rest, low + (high - low) * squash(x[5]))
 
 
-def pack(delay, tau, frequency, damping, width):
+def pack(delay, tau, frequency, damping, width, share=0.5):
     """The free variables of a set of nonlinear terms, the inverse of unpack."""
     low, high = BOUNDS["t_delay_ns"]
     delay = min(max(delay, low + 0.01), high - 0.01)
@@ -540,6 +549,8 @@ def pack(delay, tau, frequency, damping, width):
     x = [unsquash((delay - low) / (high - low))]
     for value, (low, high) in zip((tau, frequency, damping, width), ranges):
         x.append(unsquash((math.log(value) - math.log(low)) / (math.log(high) - math.log(low))))
+    low, high = BOUNDS["step_share"]
+    x.append(unsquash((share - low) / (high - low)))
     return np.array(x)
 
 
@@ -579,10 +590,10 @@ def fit_units(records):
     for name in at_ends(best[0]):
         print(f"fit: {name} = {nonlinear[NONLINEAR.index(name)]:.4g} stops at an end of its range", flush=True)
     linear, error = solve(records, nonlinear, unit_design, weights)
-    delay, tau, frequency, damping, width = nonlinear
+    delay, tau, frequency, damping, width, share = nonlinear
     ring_sin, ring_cos, glitch_in, glitch_out = linear
     total = np.concatenate([weight * record.current for record, weight in zip(records, weights)])
-    return {"t_delay_ns": delay, "tau_ns": tau, "ring_ghz": frequency, "ring_damping_per_ns": damping,
+    return {"t_delay_ns": delay, "tau_ns": tau, "ring_ghz": frequency, "ring_damping_per_ns": damping, "step_share": share,
             "ring_rel": math.hypot(ring_sin, ring_cos), "ring_phase_rad": math.atan2(ring_cos, ring_sin),
             "glitch_t0_ns": width, "glitch_in_fc": glitch_in * 1e6, "glitch_out_fc": glitch_out * 1e6,
             "fit_residual_pct": 100 * math.sqrt(error @ error / (total @ total))}
@@ -590,14 +601,14 @@ def fit_units(records):
 
 def fit_boundary(records, units):
     """Glitch of a 0x7F/0x80 crossing beyond what its cells give alone, on the rising and the falling side."""
-    nonlinear = (units["t_delay_ns"], units["tau_ns"], units["ring_ghz"], units["ring_damping_per_ns"], units["glitch_t0_ns"])
+    nonlinear = tuple(units[name] for name in NONLINEAR)
     ring_sin = units["ring_rel"] * math.cos(units["ring_phase_rad"])
     ring_cos = units["ring_rel"] * math.sin(units["ring_phase_rad"])
     rows, targets = [], []
     for record in records:
         known, columns = unit_design(record, nonlinear)
         predicted = known + columns @ np.array([ring_sin, ring_cos, units["glitch_in_fc"] * 1e-6, units["glitch_out_fc"] * 1e-6])
-        shift = np.mean([onset.offset_ns for onset in record.onsets]) if record.onsets else 0.0
+        shift = np.mean([onset.offset_ns + units["step_share"] * onset.shift_ns for onset in record.onsets]) if record.onsets else 0.0
         glitch = triangle(record.time_ns - units["t_delay_ns"] - shift, units["glitch_t0_ns"])
         rising = record.delta > 0
         rows.append(np.column_stack([glitch * rising, glitch * (not rising)]))
@@ -720,6 +731,10 @@ def analyse(folder):
     check(units)
     units.update(fit_boundary([records[f"{name}_{side}"] for name in BOUNDARY_STEPS for side in "pn"], units))
     units.update(fit_clock({side: records[f"clock_{side}"] for side in "pn"}, units))
+    # The model's step term is the gate handover's slope times the share that the current follows
+    for direction in FULL_STEPS:
+        terms[f"step_shift_{direction}_ns"] *= units["step_share"]
+    figures["step_share"] = units["step_share"]
     units.update(terms)
     units["figures"] = figures
     return statics, units
@@ -741,7 +756,7 @@ def handover_lines(dynamics):
 
 def summary(statics, dynamics):
     unary = statics["cell_p"][:63]
-    figures = {name: value for name, value in dynamics.items() if name in TERMS or name.startswith(("step_shift", "fit_"))}
+    figures = {name: value for name, value in dynamics.items() if name in TERMS or name.startswith(("step_", "fit_"))}
     figures.update(dynamics.get("figures", {}))
     figures["unary_ua"] = float(np.mean(unary)) * 1e6
     figures["unary_spread_pct"] = float(np.std(unary) / np.mean(unary)) * 100

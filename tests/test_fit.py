@@ -229,9 +229,11 @@ def test_handover_figures(trend_ps, shift_ps):
 
 def test_onsets_add_single_cells():
     # Two cells at offsets of -40 and +60 ps sum to the two single-cell responses
-    nonlinear = (KNOWN["t_delay_ns"], KNOWN["tau_ns"], KNOWN["ring_ghz"], KNOWN["ring_damping_per_ns"], KNOWN["glitch_t0_ns"])
+    # The second cell's 0.08 ns shift counts at the share of 0.5
+    nonlinear = (KNOWN["t_delay_ns"], KNOWN["tau_ns"], KNOWN["ring_ghz"], KNOWN["ring_damping_per_ns"], KNOWN["glitch_t0_ns"], 0.5)
     time = np.arange(fit.WINDOW_NS[0], fit.WINDOW_NS[1], fit.RESAMPLE_NS)
-    record = fit.Step(time, np.zeros(len(time)), 2 * UNIT_A, 2, 0, [fit.Onset(-0.04, UNIT_A, True), fit.Onset(0.06, UNIT_A, True)])
+    record = fit.Step(time, np.zeros(len(time)), 2 * UNIT_A, 2, 0,
+                      [fit.Onset(-0.04, UNIT_A, True), fit.Onset(0.02, UNIT_A, True, shift_ns=0.08)])
     known, columns = fit.unit_design(record, nonlinear)
     expected_known, expected_columns = 0.0, 0.0
     for shift in (-0.04, 0.06):
