@@ -271,14 +271,25 @@ fs/2.
 
 The SFDR figure holds the static error of every cell, from a DC sweep of the same sample's bias
 and array, and the dynamic terms that the model fits from the same sample's step runs: the
-settling, the ring and the glitch areas per switching cell and per crossing of 0x7F/0x80. The
-settling and the ring are linear in the step, so they add no harmonics, and of the glitch terms
-only the part that does not cancel between the sides does. The tone testbench compares the
-model's dynamic distortion with the transistors' on a 64-sample tone (bias, array, drivers and
-clock buffer, without mismatch): the transistors' largest harmonic of the dynamic residue lies
-at -55 to -58 dBc of the tone and the model's 5 to 8 dB lower (tone testbench, nominal,
-2026-12-25). The SFDR figure is therefore set by static mismatch, and it reads high by up to the
-difference wherever dynamic distortion comes near it.
+settling, the ring, the glitch areas per switching cell and per crossing of 0x7F/0x80, and the
+handover of each cell. Each cell hands its current over at its own time, set by its switch
+gate line, and later in a step of few cells than in a full-scale step. Because a cell always
+switches at the same level of the signal, those times turn into harmonics. The settling and the
+ring alone are linear in the step and add none.
+
+The table below gives, at each corner, the model's SFDR with mismatch (worst sample), the same
+tone on the static levels alone (every dynamic term set to zero), and the nominal model. The last
+two columns come from the tone testbench, which plays a 64-sample tone to the transistors (bias,
+array, drivers and clock buffer, without mismatch) and to the model fitted at the same corner,
+and gives the largest harmonic of each one's dynamic residue. The gap between the static and the
+full SFDR is what the cells' switching takes away. The model's residue lies 0.5 to 2 dB above
+the transistors' (model_dynamics row), so its SFDR reads low by about that much where the
+dynamic terms set it. Until the driver row is drawn for equal handover times, the macro's SFDR
+is set by its dynamics, near 51 to 56 dBc, not by static mismatch.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin dynamics
+   :end-before: .. end dynamics
 
 .. include:: datasheet_results.rst
    :start-after: .. begin spectrum
