@@ -27,7 +27,10 @@ Rn vdda loadn 50
 
 .control
 save v(vbn) v(vbc) i(Vdda) i(vmp) i(vmn)
-tran 20p 100n
+
+* Bound the step at 200 ps, not at the 20 ps print step
+* The bias settles over tens of ns, and reltol holds the step short through the start-up.
+tran 20p 100n 0 200p
 
 * settle time of vbn
 meas tran vbn_final find v(vbn) at=100n
