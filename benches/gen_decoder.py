@@ -96,6 +96,11 @@ CONTROL = """* Skip the devices whose terminals did not move
 * high.
 .option trtol=12
 
+* Loosen the Newton test on node voltages from 1 uV to 0.1 mV
+* vntol=1e-4 takes about 3 % fewer Newton iterations. At 1e-3 the droop at ss read 0.2 % of the
+* swing high.
+.option vntol=1e-4
+
 .control
 set noaskquit
 let t0 = 1n
