@@ -116,3 +116,78 @@ The budget of 450 s a run is not met on this machine. The remaining cost is near
 transient time points, about 110 a period, set by the source breakpoints and by the droop's
 need for short steps at the ph3 edges. The evaluate and precharge loops (13 s) are the largest
 part of the checks, and their figures are not rows.
+
+Smooth source edges and the Newton test (2026-12-25)
+----------------------------------------------------
+
+These trials ran on copies of the decks that signoff wrote, with signoff's own ngspice settings,
+and each figure below comes from the run named in its row (decoder bench, 2026-12-25). The
+machine was shared with other runs (load 4 to 11 on 8 cores). The committed deck, run the
+same way, took 33,921 Newton iterations and 7,697 time points at ss (237.2 s) and 32,062 and
+7,499 at ff (229.5 s), with exactly the figures of the CI run.
+
+A tanh edge, written by the project's smooth-edge sources with the 10 to 90 % time and the
+centre of the ramp that it replaces, sets no breakpoint. Every phase, data, force and enable
+source was rewritten that way. On a deck of the sources alone, the half-swing crossings of ph1,
+ph1b, ph2, ph3, ph3b, d7, d2, d1, d0, force, forceb and en matched the old sources within
+0.001 ps over the whole run.
+
+========================================  ======  ==========  ======  ====================================
+Setting                                   Corner  Iterations  Points  Figures against the committed deck
+========================================  ======  ==========  ======  ====================================
+tanh sources, committed step settings     ss                          margin_ck_k1b_ps 58.957 against
+(signoff sim, 144 s)                                                  57.804, eval_l1_ps 195 against 105
+the same (signoff sim, 157 s)             ff                          droop_pct 49.95 against 5.02
+tanh sources, trtol=7                     ff      35,373      5,003   droop_pct 49.89
+tanh sources, 50 ps bound throughout,     ff      25,696      5,714   margin_ck_k1b_ps 61.71 against
+no 10 ps window                                                       66.47, margin_l1_ps 118.27 against
+                                                                      123.17, droop_pct 5.89
+straight phases, tanh data, force and en  ss      33,318      7,534   margins within 0.07, droop +0.002
+the same                                  ff      31,055      7,201   droop_pct 5.370 against 5.019
+vntol=1e-4 (kept)                         ss      32,869      7,700   margins within 0.06, droop +0.020
+the same                                  ff      31,197      7,503   margins within 0.03, droop +0.003
+vntol=1e-3                                ss      32,219      7,690   droop_pct 3.037 against 2.839
+the same                                  ff      30,550      7,411   margins within 0.09, droop +0.015
+vntol=1e-4 and method=gear                ff      37,825      9,435   more points than the committed deck
+vntol=1e-4 and trtol=15                   ff      29,836      7,084   droop_pct 5.418 against 5.019
+========================================  ======  ==========  ======  ====================================
+
+Without breakpoints the step outside the 10 ps window is bounded only at a fiftieth of the run
+(4.6 ns), and the truncation error let the steps grow across the edges of the dynamic nodes.
+The evaluate times read twice as long, and the droop read half the swing, which only a node in
+mid transition can give, because a droop window counts only nodes above half swing. A 50 ps bound
+held the edges, but ngspice ignores nostepsizelimit once a bound is given on the ``tran`` line,
+so the 10 ps window is lost, and the margins moved by 5 ps without it. The tanh phases also moved
+margin_ck_k1b_ps at ss by 1.15 ps inside the 10 ps window, where the step does not depend on the
+edges. Their edge is steeper at the centre than the ramp of the same 10 to 90 % time, so it
+passes the other levels at other times, and a buffer that switches away from half swing sees
+it early or late. The phases therefore keep their straight ramps. With tanh data alone the
+droop at ff still rose by 0.35 % of the swing for 3 % fewer iterations, so the data, force and
+enable sources keep theirs as well.
+
+The deck now sets ``.option vntol=1e-4``, the Newton test on node voltages, against the default
+1e-6 V. It takes 3.1 % fewer iterations at ss and 2.7 % fewer at ff. At 1e-3 the cut was 5 %, but
+the droop at ss rose by 0.197 % of the swing, next to the 0.2 % allowed.
+
+======================  ===========  ===========  ===========  ===========
+Figure                  ss old       ss new       ff old       ff new
+======================  ===========  ===========  ===========  ===========
+errors                  0            0            0            0
+droop_pct               2.83945      2.85905      5.01895      5.02224
+margin_ck_k1b_ps        57.804       57.855       66.474       66.496
+margin_l1_ps            118.088      118.045      123.170      123.156
+margin_l2_ps            75.361       75.391       80.198       80.201
+margin_l3_ps            84.768       84.808       92.596       92.586
+cpu_s                   258.6        198.8        250.9        189.9
+cpu_s / reference       55.8         44.3         54.2         42.4
+======================  ===========  ===========  ===========  ===========
+
+The old figures are from the clean-clone CI run of the committed code (2026-12-25, all 8 cores
+busy, reference 4.633 s a copy with 8 copies at once). The new ones are from ``signoff sim
+signoff/mersteer.toml decoder --corner ss,ff --samples 0 -j 2`` (2026-12-25, load about 9,
+reference 4.484 s a copy just before and 4.428 s just after). The evaluate and precharge times
+are unchanged. The two runs took 509.5 s of CPU in the CI run and 388.7 s here, but the
+committed deck took 466.7 s on this machine a few minutes earlier, so most of that difference
+is load. The cut that the change makes is the 3 % in iterations. At the CI run's load that
+would bring the two runs to about 495 s against the aim of 500 s. The new deck has not been run
+in CI.
