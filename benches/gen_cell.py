@@ -107,6 +107,10 @@ def circuit():
               "* A latch holds its state on its outputs, and the operating point alone cannot choose it."]
     starts = [f"v(p{cell})=0 v(n{cell})={{vdd}}" for cell in CELLS]
     lines += [".ic " + " ".join(starts[start:start + 8]) for start in range(0, len(starts), 8)]
+    lines += ["* Set each driver's set-reset latch to the same code. Left free, it settled halfway at ss (q at",
+              "* 0.71 V), so the gate drivers pulled p up from its start state until the first latch edge."]
+    latches = [f"v(xdrv{cell}.q)=0 v(xdrv{cell}.qb)={{vdd}}" for cell in CELLS]
+    lines += [".ic " + " ".join(latches[start:start + 8]) for start in range(0, len(latches), 8)]
     lines += ["", "* Driver to switch wiring"]
     for cell in CELLS:
         lines += [f"cw_p{cell} p{cell} 0 {GATE_WIRE_FF}f", f"cw_n{cell} n{cell} 0 {GATE_WIRE_FF}f"]
