@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mersteer.burst import phase_source  # noqa: E402
+from mersteer.burst import PHASE_EDGE_NS, PHASE_GAP_NS, phase_source  # noqa: E402
 from mersteer.pattern import Schedule  # noqa: E402
 
 SEQUENCER = Path(__file__).resolve().parent.parent / "build" / "sequencer" / "sequencer.spice"
@@ -23,11 +23,28 @@ COUNT_REGISTERS = ["x13", "x14", "x15", "x16"]
 SYNC_REGISTERS = ["x17", "x19"]
 DONE_REGISTER = "x20"
 
+# ph3 clocks the sequencer, so it keeps straight ramps. With tanh edges on ph3 too, one mismatch
+# sample at ss released force a period late. Outside the 20 ps span ngspice steps by truncation
+# error alone, up to 0.9 ns, and a tanh edge sets no breakpoint, so a step most likely crossed a
+# clock edge of the sequencer.
+RAMP_PHASES = (3,)
+
 # Periods, counted from the expected release of force, in which the step is held to 20 ps
-FINE_PERIODS = (-0.1, 0.5)
+# It opens half a period early, because the tanh phases leave few points ahead of it. Opened
+# 0.1 period early, force_margin_ps read 1.8 ps low at ss.
+FINE_PERIODS = (-0.5, 0.5)
 
 # Truncation error allowed outside the fine span, against the default of 7
 LOOSE_TRTOL = 15
+
+
+def ramp_phase_source(name, first_ns, period_ns, inverted=False):
+    """A phase through 50 ohm with straight ramps, as the burst bench drove it before its tanh edges."""
+    width = period_ns / 3 - PHASE_GAP_NS - PHASE_EDGE_NS
+    low, peak = ("{vdd}", 0) if inverted else (0, "{vdd}")
+    delay = first_ns - PHASE_EDGE_NS / 2
+    return (f"v{name} {name}_s 0 pulse({low} {peak} {delay:.4f}n {PHASE_EDGE_NS}n {PHASE_EDGE_NS}n {width:.4f}n {period_ns:.6f}n)\n"
+            f"r{name} {name}_s {name} 50")
 
 
 def start_state(count_value):
@@ -79,8 +96,9 @@ def main():
         first = schedule.start_ns + offset * period - shift
         while first < 0.1:
             first += period
-        lines.append(phase_source(f"ph{index}", first, period))
-        lines.append(phase_source(f"ph{index}b", first, period, inverted=True))
+        source = ramp_phase_source if index in RAMP_PHASES else phase_source
+        lines.append(source(f"ph{index}", first, period))
+        lines.append(source(f"ph{index}b", first, period, inverted=True))
     lines += ["", "* Enable already high", "ven en_s 0 {vdd}", "ren en_s en 50", "",
               "* Data held at 0x7F"]
     for bit in range(8):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, model, settling, spice
+from . import edges, fit, model, settling, spice
 from .pattern import Schedule
 from .records import RecordError, read_wrdata
 
@@ -18,24 +18,25 @@ PHASE_EDGE_NS = 0.05
 DATA_EDGE_NS = 0.1
 VECTORS = ["v(ready)", "i(vmp)", "i(vmn)", "i(vsa)", "i(vsd)"]
 RECORD_MARGIN_NS = 0.5
+STEP_PS = 40
+LARGEST_STEP_PS = 80
 
 
 def phase_source(name, first_ns, period_ns, inverted=False):
-    width = period_ns / 3 - PHASE_GAP_NS - PHASE_EDGE_NS
-    low, peak = ("{vdd}", 0) if inverted else (0, "{vdd}")
-    delay = first_ns - PHASE_EDGE_NS / 2
-    return (f"v{name} {name}_s 0 pulse({low} {peak} {delay:.4f}n {PHASE_EDGE_NS}n {PHASE_EDGE_NS}n {width:.4f}n {period_ns:.6f}n)\n"
-            f"r{name} {name}_s {name} 50")
+    """A phase through 50 ohm with tanh edges, rising at first_ns and falling T/3 less the gap later.
+
+    Smooth edges set no breakpoints, so ngspice does not cut its step at each of the 12 corners a
+    period that pulse() sources would give.
+    """
+    width = period_ns / 3 - PHASE_GAP_NS
+    lines = edges.periodic(name, f"{name}_s", first_ns, width, period_ns, PHASE_EDGE_NS, inverted)
+    return "\n".join(lines + [f"r{name} {name}_s {name} 50"])
 
 
 def data_source(name, levels, times_ns, edge_ns=DATA_EDGE_NS):
-    """A 50 ohm source that moves between logic levels, each change centred on its time."""
-    points = [(0.0, levels[0])]
-    for time, before, after in zip(times_ns, levels, levels[1:]):
-        if after != before:
-            points += [(time - edge_ns / 2, before), (time + edge_ns / 2, after)]
-    text = " ".join(f"{time:.4f}n {'{vdd}' if level else 0}" for time, level in points)
-    return f"v{name} {name}_s 0 pwl({text})\nr{name} {name}_s {name} 50"
+    """A 50 ohm source that moves between logic levels, each change a tanh edge centred on its time."""
+    lines = edges.steps(name, f"{name}_s", [bool(level) for level in levels], times_ns, edge_ns)
+    return "\n".join(lines + [f"r{name} {name}_s {name} 50"])
 
 
 def stimulus(schedule):
@@ -74,11 +75,12 @@ def deck(schedule, header, netlist):
     stop = end_ns(schedule)
     lines = [f"* mersteer burst", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/netlist/mersteer.spice"']
     lines += stimulus(schedule)
-    # A 40 ps step bound gave the same figures as 20 ps at tt (settle 0.0143 LSB, wake-up within
-    # 7 ps, power within 0.1 %) for 21 % less CPU. The run stops half a nanosecond after the last
-    # sample, because nothing is read later and ngspice steps identically up to that point.
-    lines += [".save " + " ".join(VECTORS), ".control", f"tran 40p {stop:.3f}n", f"wrdata burst.dat {' '.join(VECTORS)}",
-              ".endc", ".end"]
+    # Bound the step to 80 ps rather than the 40 ps print step. Against a 40 ps bound it saves
+    # 16 % of the CPU at tt and reads the wake-up 0.39 ns later, because the overshoot just after
+    # the release peaks at the 0.5 LSB band. A 160 ps bound moved the wake-up by 2.9 ns. The run
+    # stops half a nanosecond after the last sample, because nothing is read later.
+    lines += [".save " + " ".join(VECTORS), ".control", f"tran {STEP_PS}p {stop:.3f}n 0 {LARGEST_STEP_PS}p",
+              f"wrdata burst.dat {' '.join(VECTORS)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
