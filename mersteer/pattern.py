@@ -7,7 +7,17 @@ from pathlib import Path
 SEQUENCER = Path(__file__).resolve().parent.parent / "rtl" / "sequencer.sv"
 PERIOD_NS = 1e3 / 300
 FULL, ZERO, MID = 0xFF, 0x00, 0x80
+
+# Periods of 0xFF past the expected release of force in the model benches' wake-up
 HOLD = 8
+
+# Periods of the burst's holds: 0xFF past the expected release of force, 0x00 ahead of the
+# pattern, and 0xFF after it
+# A full-scale step leaves at most 0.0022 LSB at the third sample and 0.0007 LSB at the fourth,
+# at every corner, so three periods settle the levels well inside the pattern's own 0.015 LSB.
+WAKE_HOLD = 3
+ZERO_HOLD = 3
+END_HOLD = 3
 
 
 def pattern_codes():
@@ -48,14 +58,22 @@ class Schedule:
     start_ns: float = 5.0
     period_ns: float = PERIOD_NS
     en_delay_ns: float = 0.1
+    wake_hold: int = WAKE_HOLD
+    zero_hold: int = ZERO_HOLD
+    end_hold: int = END_HOLD
 
     @property
     def wake_periods(self):
-        """0xFF from the enable to eight periods past the expected release of force."""
+        """Periods from the enable to eight past the expected release of force, which the model benches play first."""
         return 2 + self.count + HOLD
 
+    def hold_lengths(self):
+        """Lengths of the burst's stretches: 0xFF from the enable, 0x00, the pattern and the closing 0xFF."""
+        return 2 + self.count + self.wake_hold, self.zero_hold, 64, self.end_hold
+
     def codes(self):
-        return [FULL] * self.wake_periods + [ZERO] * HOLD + pattern_codes() + [FULL] * HOLD
+        wake, zero, _, end = self.hold_lengths()
+        return [FULL] * wake + [ZERO] * zero + pattern_codes() + [FULL] * end
 
     def launch_ns(self, index):
         return self.start_ns + index * self.period_ns
@@ -66,9 +84,10 @@ class Schedule:
 
     def spans(self):
         """Index ranges of the first full-scale hold, the zero hold, the pattern and the end hold."""
-        first = self.wake_periods
-        return {"wake": range(0, first), "zero": range(first, first + HOLD),
-                "pattern": range(first + HOLD, first + HOLD + 64), "end": range(first + HOLD + 64, first + 2 * HOLD + 64)}
+        bounds = [0]
+        for length in self.hold_lengths():
+            bounds.append(bounds[-1] + length)
+        return {name: range(start, stop) for name, start, stop in zip(("wake", "zero", "pattern", "end"), bounds, bounds[1:])}
 
     def stop_ns(self):
         return self.launch_ns(len(self.codes()) + 3)

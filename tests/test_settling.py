@@ -83,6 +83,31 @@ def test_slow_bias_after_ready_is_counted():
     assert any("full-scale sample" in reason for reason in result.reasons)
 
 
+def test_short_holds_read_as_long_ones():
+    # The held levels and the wake-up read the same from the short holds as from 8-period ones
+    long = Schedule(wake_hold=8, zero_hold=8, end_hold=8)
+    assert len(long.codes()) == 100
+    short = settling.analyse(record(SCHEDULE), SCHEDULE)
+    reference = settling.analyse(record(long), long)
+    print(f"short holds: settle {short.settle_lsb:.2e} LSB, t_wake {short.t_wake_ns:.3f} ns; "
+          f"8-period holds: {reference.settle_lsb:.2e} LSB, {reference.t_wake_ns:.3f} ns")
+    assert short.code_errors == reference.code_errors == 0
+    assert short.lsb_a == pytest.approx(reference.lsb_a, rel=1e-6)
+    assert short.t_wake_ns == pytest.approx(reference.t_wake_ns, abs=1e-6)
+    patterns = [result.errors_lsb[list(schedule.spans()["pattern"])] for result, schedule in ((short, SCHEDULE), (reference, long))]
+    assert np.allclose(*patterns, atol=1e-4)
+
+
+def test_holds_cover_the_checks():
+    # Four forced periods ahead of the release, and full-scale samples after it
+    spans = SCHEDULE.spans()
+    release = 2 + SCHEDULE.count
+    assert release >= 4
+    assert len(spans["wake"]) - release >= 2
+    assert len(spans["zero"]) >= 2 and len(spans["end"]) >= 2
+    assert [SCHEDULE.codes()[index] for index in spans["end"]] == [FULL] * len(spans["end"])
+
+
 def test_bad_time_axis():
     with pytest.raises(RecordError):
         settling.Burst(np.array([0.0, 0.0]), np.zeros(2), np.zeros(2), np.zeros(2), 1.8)
