@@ -123,3 +123,106 @@ ff      0 / 0             0.0157 / 0.0157   45.602 / 45.602   14.874 / 14.874   
 The new figures above are analyses of the committed records cut at the new stop. model_max_lsb
 and model_periods_rms_lsb are unchanged as well. The bench has not yet been rerun with the
 shorter stop.
+
+Smooth edges, an 80 ps bound and shorter holds (2026-12-25)
+------------------------------------------------------------
+
+The bench now drives the phases, the data bits and en from tanh edges (``mersteer/edges.py``)
+through the same 50 Ω resistors. Each edge matches the 10 to 90 % time and the centre of the
+straight ramp it replaces: 50 ps for the phases and 100 ps for the data and en. A phase rises at
+its old centre and falls T/3 less the 100 ps gap later, exactly as the old pulse() source did
+(its flat top of 0.961 ns plus one ramp). Smooth edges set no breakpoints, so ngspice no longer
+cuts its step at the 12 corners of every period.
+
+The holds were cut from 8 periods to 3. The baseline records of the CI run show how far each
+hold sample sits from the settled level after the full-scale step into it, in LSB, for the
+first four samples of each hold:
+
+======  ==============================  ==============================  ==============================
+Corner  0xFF after the release          0x00 hold                       Closing 0xFF hold
+======  ==============================  ==============================  ==============================
+tt      0.0055, 0.0046, 0.0017, 0.0005  0.0192, 0.0058, 0.0017, 0.0005  0.0051, 0.0044, 0.0016, 0.0005
+ss      0.0103, 0.0077, 0.0020, 0.0004  0.0163, 0.0021, 0.0000, 0.0000  0.0103, 0.0076, 0.0020, 0.0004
+ff      0.0059, 0.0057, 0.0022, 0.0007  0.0203, 0.0062, 0.0018, 0.0005  0.0055, 0.0056, 0.0021, 0.0007
+======  ==============================  ==============================  ==============================
+
+The third sample is within 0.0022 LSB of the settled level at every corner, well inside the
+0.01 LSB that settle_lsb may move, so the zero level and the full level are read from the third
+sample of 3-period holds. The wake-up enters the 0.5 LSB band in the first period after the
+release, and every later sample of the old 8-period hold stayed within 0.011 LSB of the level, so
+3 periods past the release keep the entry and two samples that confirm it. The four forced
+periods before ready that code_errors checks all lie ahead of the release and are unchanged. The
+burst is now 85 periods (293.2 ns) instead of 100 (343.2 ns). The model benches (tone, sfdr)
+still play 8 periods of wake-up past the release, so their codes are unchanged.
+
+Trials
+~~~~~~
+
+The trials ran the new stimulus and holds at tt on copies of the decks that the burst command
+writes, on the headers and netlists of the CI baseline run, and were read with
+``python3 -m mersteer.burst --record`` and the parameters of that run's tt fit. The machine
+carried the other engineers' runs (load 5 to 8 on 8 cores) and three runs of these trials at a
+time. The frozen reference deck took 4.453 s a copy (three copies at once) when the first round
+began.
+
+=====================================  ======  =======  ======  ==========  =========  ========  =============  ==========
+Setting (tt)                           Points  CPU      /ref    settle_lsb  t_wake_ns  power_mw  model_rms_lsb  Outcome
+=====================================  ======  =======  ======  ==========  =========  ========  =============  ==========
+Baseline (pulse, 40 ps, 100 periods)   14,567  1,173 s  253     0.0143      45.199     12.748    0.0052         reference
+Smooth, 40 ps bound                    8,330   760 s    171     0.0127      45.203     12.741    0.0052         superseded
+Smooth, 80 ps bound                    5,469   642 s    144     0.0114      45.596     12.741    0.0048         kept
+Smooth, 160 ps bound                   4,102   621 s    140     0.0169      42.321     12.744    0.0068         rejected
+Smooth, 80 ps, trtol=1 from 44 to      5,564   633 s    142     0.0126      45.581     12.739    0.0049         not kept
+53 ns
+=====================================  ======  =======  ======  ==========  =========  ========  =============  ==========
+
+The baseline CPU is that of the CI run (every core busy, reference 4.633 s). The smooth edges
+and the shorter holds under the old 40 ps bound cut the points by 43 %, of which the holds
+remove 15 % of the periods. The figures moved by at most 0.0016 LSB, 4 ps and 0.05 %.
+
+The output overshoots the settled full scale by about 0.5 LSB some 0.2 ns after it enters the
+band, so the entry that t_wake_ns reads depends on whether that peak crosses the band. Under the
+80 ps bound one point of the peak reads 0.7 LSB, the output leaves the band and enters it again
+0.4 ns later. The wake-up then reads 45.596 ns at tt, 0.397 ns later than the baseline and
+within the 0.5 ns that a change may move it. The baseline itself reads the later entry at ff, where the
+peak reaches 0.7 LSB. A 160 ps bound moved the wake-up by 2.9 ns and was rejected. One run
+cannot hold 40 ps through the wake-up and 80 ps after it, because ngspice takes its bound from
+the tran line (or a fiftieth of the run under nostepsizelimit). A truncation tolerance of 1 from
+44 to 53 ns, which ngspice does reread on a resume, did not bring the peak back under the band
+and saved nothing.
+
+The operating point of the powered-down macro no longer converges by plain Newton with the
+behavioural sources. ngspice falls back to gmin and then source stepping at tt and ss, and to
+gmin stepping at ff. At tt it lands with the set-reset latches of the drivers near mid-rail, so
+vddd draws 1.53 mA at time zero against 141 µA in the baseline. At ss and ff the supply current
+at time zero is the baseline's. The latches are rewritten by the forced code within the first
+periods after en, long before the four forced samples that code_errors reads, and the figures
+do not show it. Do not read power-down current from this bench. The pd bench measures it.
+
+Old and new figures
+~~~~~~~~~~~~~~~~~~~
+
+The new figures come from ``signoff sim signoff/mersteer.toml burst --corner tt,ss,ff -j 3``
+on the committed code (2026-12-25, three runs at once on a machine carrying other runs). The
+reference deck took 4.475 s a copy when it began. The old figures are those of the CI baseline
+run of the previous commit. model_rms_lsb is computed with ``mersteer/fit.py`` as it stands in
+this clone, in both runs, and another change to the fit may move it.
+
+======  ===========  ============  ==============  ===============  ==============  ========================  ========================
+Corner  code_errors  settle_lsb    t_wake_ns       power_mw         model_rms_lsb   cpu_s transient + fit     CPU / reference
+        old / new    old / new     old / new       old / new        old / new       old / new                 old / new
+======  ===========  ============  ==============  ===============  ==============  ========================  ========================
+tt      0 / 0        0.0143 /      45.199 /        12.748 /         0.0052 /        1,173 + 79 /              270 / 159
+                     0.0114        45.596          12.741           0.0048          644 + 68
+ss      0 / 0        0.0160 /      45.519 /        10.864 /         0.0056 /        1,093 + 70 /              251 / 165
+                     0.0144        45.479          10.864           0.0056          675 + 63
+ff      0 / 0        0.0157 /      45.602 /        14.874 /         0.0053 /        1,139 + 75 /              262 / 152
+                     0.0152        45.632          14.901           0.0058          614 + 67
+======  ===========  ============  ==============  ===============  ==============  ========================  ========================
+
+The largest changes are 0.0029 LSB in settle_lsb (tt), 0.397 ns in t_wake_ns (tt), 0.18 % in
+power_mw (ff) and 0.0005 LSB in model_rms_lsb (ff), all within the bounds for a change. The three
+corners now cost 2,131 s of CPU with their fits against 3,629 s (476 against 783 reference
+copies), 41 % less. The aim of about 1,800 s is not reached. A point of the transient now costs
+106 to 125 ms of CPU against 77 to 81 ms in the baseline (the Newton iterations a point were not
+counted), and the fits (63 to 68 s) are a tenth of the bench.

@@ -126,3 +126,90 @@ and solving the operating point, which no setting of the transient can remove.
 A start state for the 65 drivers and the decoder (their latches and dynamic nodes set for the
 forced code) would let the run start about one period ahead of the window instead of 3.5, and
 save about a fifth of the transient. It was not tried.
+
+Smooth phase edges (2026-12-25)
+-------------------------------
+
+The burst bench now drives its phases from tanh edges (``mersteer/edges.py``), which set no
+breakpoints, and the release bench takes its phase sources from the burst bench. ph1, ph2 and
+their complements now have tanh edges of the same 10 to 90 % time (50 ps) and centres as the
+old ramps. ph3 and ph3b keep their straight ramps, for the reason given below. The 20 ps span
+now opens half a period before the release instead of a tenth, and still closes half a period
+after it. Everything else in the deck is unchanged.
+
+Trials
+~~~~~~
+
+The trials ran at ss without mismatch, on copies of the decks that signoff wrote in the CI
+baseline run with the new stimulus and control lines in place. Three ran at a time on a machine
+that carried other runs (load 5 to 8). The CPU is the user and system time of the ngspice
+process, and the baseline's is that of the CI run with every core busy.
+
+==================================================  ======  =======  =========  ==========  ===============
+Setting (ss)                                        Points  CPU      cells_max  Margin      Outcome
+==================================================  ======  =======  =========  ==========  ===============
+Baseline deck (ramps, span -0.1 to 0.5)             1,304   119 s    32.12288   631.54 ps   reference
+All tanh, span -0.1 to 0.5                          470     79 s     32.11126   629.79 ps   margin 1.75 ps
+                                                                                            low, rejected
+All tanh, no span, trtol=15                         374     75 s     32.12117   409.83 ps   rejected
+All tanh, no span, trtol=7                          661     100 s    32.12654   626.31 ps   rejected
+All tanh, 20 ps bound throughout                    2,264   132 s    32.12469   630.75 ps   reference of
+                                                                                            the tanh edges
+All tanh, span -0.5 to 0.5                          500     66 s     32.10989   631.89 ps   run everywhere,
+                                                                                            rejected
+All tanh, span -1 to 1                              677     71 s     32.10998   629.08 ps   not kept
+ph3 ramps, others tanh, span -0.5 to 0.5            869     89 s     32.12045   632.14 ps   kept
+==================================================  ======  =======  =========  ==========  ===============
+
+Without the span, the crossings of force, forceb and k1 fall on long steps and the margin is
+lost, as with the ramps. With the 20 ps bound held through the whole run, the tanh edges read
+the margin 0.8 ps below the baseline, so the edge shape itself moves it by less than the 1 ps
+that a change may move it. The rest of the spread between the settings is the step history
+ahead of the span.
+
+The all-tanh deck with the span from -0.5 to 0.5 was run under signoff at ss, at ff and for the
+ten mismatch samples at ss. At ss it read 631.89 ps and 32.10989 cells. At ff the margin read
+886.91 ps against 888.86 ps (1.95 ps low). Six of the nine samples that finished moved the
+margin by 1.2 to 5.8 ps. In sample 10, force was released one period late (ready at 28.91 ns
+against 25.54 ns), so t_release found nothing and the run failed. The operating points of that
+sample matched the baseline's everywhere but in the drivers, so the count went wrong during the
+transient. Outside the span ngspice steps up to 0.9 ns, and a tanh edge sets no breakpoint, so a
+step most likely crossed a ph3 edge of the sequencer. With ph3 and ph3b on ramps, which
+are breakpoints, sample 10 released on time (619.51 ps), and that deck was kept.
+
+The operating point of the kept deck at ss still ends in gmin stepping, as before, and every
+node of it is within 10 mV of the baseline's.
+
+Old and new figures
+~~~~~~~~~~~~~~~~~~~
+
+The new figures come from ``signoff sim signoff/mersteer.toml release --corner ss,ff --samples
+0 -j 2`` and ``--corner ss --samples 10 -j 3`` on the committed deck (2026-12-25). The machine
+carried other runs (load 4 to 7), and the frozen reference deck took 4.541 s a copy (three
+copies at once) just after them. The old figures are those of the CI baseline run of the
+previous commit, with every core busy (reference 4.633 s).
+
+============  =============  =============  ==========  ==========  =======  =======
+Run           cells_max old  cells_max new  Margin old  Margin new  CPU old  CPU new
+============  =============  =============  ==========  ==========  =======  =======
+ss            32.12288       32.12045       631.54      632.14      118.9 s  86.8 s
+ff            32.12403       32.12523       888.86      889.83      126.6 s  83.2 s
+ss sample 1   32.12036       32.11781       639.07      639.67      122.8 s  87.7 s
+ss sample 2   32.11969       32.11653       582.35      583.01      114.9 s  82.3 s
+ss sample 3   32.12475       32.12161       645.91      646.10      120.9 s  87.1 s
+ss sample 4   32.12345       32.12391       644.50      645.05      109.5 s  87.6 s
+ss sample 5   32.12368       32.11960       658.96      659.66      122.0 s  88.3 s
+ss sample 6   32.12078       32.11877       617.44      617.24      129.2 s  91.4 s
+ss sample 7   32.12355       32.11893       598.88      599.04      117.7 s  90.7 s
+ss sample 8   32.12555       32.11958       598.97      599.07      116.8 s  86.0 s
+ss sample 9   32.12124       32.11984       631.79      631.88      109.7 s  85.5 s
+ss sample 10  32.12744       32.12147       619.00      619.51      109.7 s  82.9 s
+============  =============  =============  ==========  ==========  =======  =======
+
+cells_max is in cells and the margin in ps. The largest changes are 0.006 cell in cells_max
+(samples 8 and 10) and 0.97 ps in force_margin_ps (ff), within the 0.02 cell and 1 ps that a
+change may move them, though the ff margin is close to its bound. The time points fell by a third
+(785 to 889 against 1,264 to 1,319). The twelve runs cost 1,040 s of CPU against 1,419 s, or 229
+against 306 reference copies, 25 % less. The aim of about 800 s is not reached. The sections above
+put about 60 s of each run in reading the kit and solving the operating point, which was not
+measured again.
