@@ -39,8 +39,16 @@ def data_source(name, levels, times_ns, edge_ns=DATA_EDGE_NS):
     return "\n".join(lines + [f"r{name} {name}_s {name} 50"])
 
 
-def stimulus(schedule):
-    """The bench around the macro: supplies, reference, phases, en, data and output loads."""
+def held_source(name, level):
+    """A 50 ohm source held at a logic level."""
+    return f"v{name} {name}_s 0 {'{vdd}' if level else 0}\nr{name} {name}_s {name} 50"
+
+
+def stimulus(schedule, held=False):
+    """The bench around the macro: supplies, reference, phases, en, data and output loads.
+
+    held gives every logic source its level at time zero, for the operating point.
+    """
     period = schedule.period_ns
     first = schedule.start_ns
     lines = ["vsa vdda 0 {vdd}", "vsd vddd 0 {vdd}",
@@ -48,15 +56,16 @@ def stimulus(schedule):
              f"iref 0 iref {REFERENCE_A}", "rref iref 0 100k", "cref iref 0 1p",
              "* Phases restart with en; ph3 rises first"]
     for index, offset in ((1, 1 / 3), (2, 2 / 3), (3, 0)):
-        lines.append(phase_source(f"ph{index}", first + offset * period, period))
-        lines.append(phase_source(f"ph{index}b", first + offset * period, period, inverted=True))
+        for name, inverted in ((f"ph{index}", False), (f"ph{index}b", True)):
+            lines.append(held_source(name, inverted) if held else phase_source(name, first + offset * period, period, inverted))
     lines.append("* Enable just after the first ph3 rise")
-    lines.append(data_source("en", [0, 1], [schedule.en_ns]))
+    lines.append(held_source("en", 0) if held else data_source("en", [0, 1], [schedule.en_ns]))
     codes = schedule.codes()
     launches = [schedule.launch_ns(index) for index in range(1, len(codes))]
     lines.append("* Data launched on the rise of ph3")
     for bit in range(8):
-        lines.append(data_source(f"d{bit}", [code >> bit & 1 for code in codes], launches))
+        levels = [code >> bit & 1 for code in codes]
+        lines.append(held_source(f"d{bit}", levels[0]) if held else data_source(f"d{bit}", levels, launches))
     lines.append("* Output loads: pad, bond wire, 50 ohm with board capacitance to vdda")
     for side in ("p", "n"):
         lines += [f"cpad{side} out{side} 0 0.5p", f"lbond{side} out{side} out{side}_b 1n",
@@ -71,10 +80,30 @@ def end_ns(schedule):
     return settling.sample_ns(schedule, len(schedule.codes()) - 1) + RECORD_MARGIN_NS
 
 
-def deck(schedule, header, netlist):
+def includes(header, netlist):
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/netlist/mersteer.spice"']
+
+
+def op_deck(schedule, header, netlist):
+    """The operating point of the bench with every logic source held at its starting level."""
+    lines = ["* mersteer burst operating point", *includes(header, netlist), *stimulus(schedule, held=True)]
+    lines += [".control", "save all", "set filetype=ascii", "op", "write burst_op.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(schedule, header, netlist, start=None):
     stop = end_ns(schedule)
-    lines = [f"* mersteer burst", f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/netlist/mersteer.spice"']
+    lines = ["* mersteer burst", *includes(header, netlist)]
     lines += stimulus(schedule)
+
+    # Start Newton from the operating point of the held sources
+    # With the tanh sources plain Newton does not converge on the powered-down latches, and gmin
+    # and source stepping took 3,493 iterations (44 s at tt) and left the drivers' latches near
+    # mid-rail. From these node voltages it converges in 7 iterations to the held sources' point.
+    if start:
+        values = [f"v({node})={value:.6g}" for node, value in sorted(start.items()) if not node.startswith("i(")]
+        lines += [".nodeset " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8)]
+
     # Bound the step to 80 ps rather than the 40 ps print step. Against a 40 ps bound it saves
     # 16 % of the CPU at tt and reads the wake-up 0.39 ns later, because the overshoot just after
     # the release peaks at the 0.5 LSB band. A 160 ps bound moved the wake-up by 2.9 ns. The run
@@ -96,8 +125,11 @@ def power_mw(time_ns, supply_a, analog_a, vdd, start_ns, stop_ns):
 
 def simulate(schedule, folder):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    print(f"burst: simulating {end_ns(schedule):.1f} ns in {folder}", flush=True)
-    return spice.run(folder, deck(schedule, header, netlist), "burst")
+    print(f"burst: operating point in {folder}", flush=True)
+    cpu = spice.run(folder, op_deck(schedule, header, netlist), "burst_op")
+    start = fit.read_operating_point(folder / "burst_op.raw")
+    print(f"burst: simulating {end_ns(schedule):.1f} ns from {len(start)} node voltages", flush=True)
+    return cpu + spice.run(folder, deck(schedule, header, netlist, start), "burst")
 
 
 def measure(folder, schedule, vdd):
