@@ -191,38 +191,60 @@ the tran line (or a fiftieth of the run under nostepsizelimit). A truncation tol
 44 to 53 ns, which ngspice does reread on a resume, did not bring the peak back under the band
 and saved nothing.
 
-The operating point of the powered-down macro no longer converges by plain Newton with the
-behavioural sources. ngspice falls back to gmin and then source stepping at tt and ss, and to
-gmin stepping at ff. At tt it lands with the set-reset latches of the drivers near mid-rail, so
-vddd draws 1.53 mA at time zero against 141 µA in the baseline. At ss and ff the supply current
-at time zero is the baseline's. The latches are rewritten by the forced code within the first
-periods after en, long before the four forced samples that code_errors reads, and the figures
-do not show it. Do not read power-down current from this bench. The pd bench measures it.
+With the behavioural sources the operating point of the powered-down macro no longer converged
+by plain Newton. ngspice fell back to gmin and then source stepping at tt and ss, and to gmin
+stepping at ff. At tt that took 3,493 iterations (43.5 s of analysis against 1.1 s and 62
+iterations with the old sources), and it landed with the set-reset latches of the drivers near
+mid-rail, so vddd drew 1.53 mA at time zero against 141 µA. The figures of that run are in the
+last table below. The bench now first solves the operating point with every logic source held
+at its level at time zero (a separate ngspice run of about 9 s that parses the kit again), and
+the transient starts Newton from those node voltages with ``.nodeset``. Its operating point then
+converges in 7 iterations, and the supply currents at time zero are exactly the baseline's at
+every corner.
 
 Old and new figures
 ~~~~~~~~~~~~~~~~~~~
 
 The new figures come from ``signoff sim signoff/mersteer.toml burst --corner tt,ss,ff -j 3``
-on the committed code (2026-12-25, three runs at once on a machine carrying other runs). The
-reference deck took 4.475 s a copy when it began. The old figures are those of the CI baseline
-run of the previous commit. model_rms_lsb is computed with ``mersteer/fit.py`` as it stands in
-this clone, in both runs, and another change to the fit may move it.
+on the committed code (2026-12-25, three runs at once, load 2 to 5 with the other engineers'
+runs). The frozen reference deck took 5.371 s and 5.077 s a copy (three copies at once) in two
+readings just after the runs, and the CPU is divided by their mean, 5.224 s. The old figures are
+those of the CI baseline run of the previous commit (every core busy, reference 4.633 s).
+model_rms_lsb is computed with ``mersteer/fit.py`` as it stands in this clone, in both runs, and
+another change to the fit may move it. The new cpu_s includes the run of the operating point.
 
 ======  ===========  ============  ==============  ===============  ==============  ========================  ========================
 Corner  code_errors  settle_lsb    t_wake_ns       power_mw         model_rms_lsb   cpu_s transient + fit     CPU / reference
         old / new    old / new     old / new       old / new        old / new       old / new                 old / new
 ======  ===========  ============  ==============  ===============  ==============  ========================  ========================
-tt      0 / 0        0.0143 /      45.199 /        12.748 /         0.0052 /        1,173 + 79 /              270 / 159
-                     0.0114        45.596          12.741           0.0048          644 + 68
-ss      0 / 0        0.0160 /      45.519 /        10.864 /         0.0056 /        1,093 + 70 /              251 / 165
-                     0.0144        45.479          10.864           0.0056          675 + 63
-ff      0 / 0        0.0157 /      45.602 /        14.874 /         0.0053 /        1,139 + 75 /              262 / 152
-                     0.0152        45.632          14.901           0.0058          614 + 67
+tt      0 / 0        0.0143 /      45.199 /        12.748 /         0.0052 /        1,173 + 79 /              270 / 114
+                     0.0122        45.576          12.739           0.0049          533 + 65
+ss      0 / 0        0.0160 /      45.519 /        10.864 /         0.0056 /        1,093 + 70 /              251 / 119
+                     0.0142        45.494          10.863           0.0057          560 + 59
+ff      0 / 0        0.0157 /      45.602 /        14.874 /         0.0053 /        1,139 + 75 /              262 / 123
+                     0.0152        45.624          14.899           0.0058          578 + 63
 ======  ===========  ============  ==============  ===============  ==============  ========================  ========================
 
-The largest changes are 0.0029 LSB in settle_lsb (tt), 0.397 ns in t_wake_ns (tt), 0.18 % in
-power_mw (ff) and 0.0005 LSB in model_rms_lsb (ff), all within the bounds for a change. The three
-corners now cost 2,131 s of CPU with their fits against 3,629 s (476 against 783 reference
-copies), 41 % less. The aim of about 1,800 s is not reached. A point of the transient now costs
-106 to 125 ms of CPU against 77 to 81 ms in the baseline (the Newton iterations a point were not
-counted), and the fits (63 to 68 s) are a tenth of the bench.
+The largest changes are 0.0021 LSB in settle_lsb (tt), 0.377 ns in t_wake_ns (tt), 0.17 % in
+power_mw (ff) and 0.0005 LSB in model_rms_lsb (ff), all within the bounds for a change. The
+three corners now cost 1,857 s of CPU with their fits against 3,629 s, 49 % less, or 356
+against 783 reference copies. The aim of about 1,800 s is nearly reached on this reading. The
+transients took 5,437 to 5,903 points against 13,991 to 14,805. The fits (59 to 65 s) are now a
+ninth of the bench.
+
+The run before the operating point was held, on the same stimulus and bound, read these
+figures (same command, reference 4.475 s a copy before it):
+
+======  ==========  =========  ========  =============  ================
+Corner  settle_lsb  t_wake_ns  power_mw  model_rms_lsb  cpu_s + fit
+======  ==========  =========  ========  =============  ================
+tt      0.0114      45.596     12.741    0.0048         644 + 68
+ss      0.0144      45.479     10.864    0.0056         675 + 63
+ff      0.0152      45.632     14.901    0.0058         614 + 67
+======  ==========  =========  ========  =============  ================
+
+code_errors was 0 at every corner. The three corners cost 2,131 s. Op-only copies of the tt deck took 52 s of CPU with the
+behavioural sources, against 9.5 s for the held run plus 14.7 s for the run that starts from it,
+so the held operating point saves about 28 s a corner at tt and ss. The rest of the difference
+is most likely the lighter load of the second run (load 2 to 5 against 5 to 8), which was not
+separated.
