@@ -13,6 +13,11 @@ def constant_ps(ramp_ns):
     return 0.8 * ramp_ns / TANH_SPAN * 1e3
 
 
+def minus(time_ns):
+    """time less time_ns, written with one sign."""
+    return f"time-{time_ns:.6f}n" if time_ns >= 0 else f"time+{-time_ns:.6f}n"
+
+
 def level(value):
     return "{vdd}" if value is True else "0" if value is False else str(value)
 
@@ -27,7 +32,7 @@ def periodic(name, node, first_ns, width_ns, period_ns, ramp_ns, inverted=False)
     a = constant_ps(ramp_ns)
     fold = first_ns - (period_ns - width_ns) / 2
     rise, fall = (period_ns - width_ns) / 2, (period_ns + width_ns) / 2
-    phase = f"(time-{fold:.6f}n-{period_ns:.6f}n*floor((time-{fold:.6f}n)/{period_ns:.6f}n))"
+    phase = f"({minus(fold)}-{period_ns:.6f}n*floor(({minus(fold)})/{period_ns:.6f}n))"
     pulse = f"(tanh(({phase}-{rise:.6f}n)/{a:.3f}p)-tanh(({phase}-{fall:.6f}n)/{a:.3f}p))/2"
     shape = f"(1-{pulse})" if inverted else pulse
     return [f"b{name} {node} 0 V = time < {fold:.6f}n ? {0 if not inverted else 1}*{{vdd}} : {{vdd}}*{shape}"]
@@ -41,7 +46,7 @@ def steps(name, node, levels, times_ns, ramp_ns):
         if after == before:
             continue
         change = f"({level(after)}-{level(before)})" if not isinstance(after, bool) else ("{vdd}" if after else "-{vdd}")
-        terms.append(f"{change}/2*(1+tanh((time-{time:.6f}n)/{a:.3f}p))")
+        terms.append(f"{change}/2*(1+tanh(({minus(time)})/{a:.3f}p))")
     if not terms:
         return [f"v{name} {node} 0 {level(levels[0])}"]
     lines = [f"b{name} {node} 0 V = {level(levels[0])}"]
