@@ -241,8 +241,8 @@ Burst and wake-up
 ~~~~~~~~~~~~~~~~~
 
 The burst testbench starts the whole macro powered down with the phases held. en rises with
-0xFF applied, and after ready the macro plays 0xFF and 0x00 for 8 periods each, then a 64-code
-pattern of full-scale and non-complementary steps, then 0xFF again. The dots are the settled
+0xFF applied, and after ready the macro plays 0xFF and 0x00 for 3 periods each, then a 64-code
+pattern of full-scale and non-complementary steps, then 0xFF again for 3 periods. The dots are the settled
 samples.
 
 .. include:: datasheet_results.rst
