@@ -229,10 +229,7 @@ module mersteer_dac #(
     latched = 8'h80;
     level_p = 0.0;
     level_n = 0.0;
-    foreach (edge_ns[k]) begin
-      edge_ns[k] = -1.0e9;
-      clear(k);
-    end
+    foreach (edge_ns[k]) clear(k);
   end
 
   sequencer wake (.clk(ph3), .en(en), .\force (force_q), .forceb(forceb), .ready(ready));
@@ -244,6 +241,7 @@ module mersteer_dac #(
 
   // Forget the terms of one edge
   function automatic void clear(int slot);
+    edge_ns[slot] = -1.0e9;
     moved_count[slot] = 0;
     shared_onset[slot] = 0.0;
     last_onset[slot] = 0.0;
