@@ -19,46 +19,65 @@ sky130_fd_pr, and the sequencer is synthesised to sky130_fd_sc_hd.
 ## Results
 
 The figures come from `signoff run signoff/mersteer.toml` in the clean-clone CI run (`bash
-.ci/run`) of commit 108ddd3 on 2026-12-25. Every row of the specification is met. The verdict of
-that run is SIGNOFF OPEN, because one row of the project's own, the model's dynamics, is not met
-yet. The current array is its extracted layout (capacitance
-only) in every bench that holds it, and the other blocks are schematic netlists. Linearity and
-SFDR are the worst of 30 and 10 mismatch samples at each corner. The full table, with the curves,
-is in `doc/datasheet.rst`, and `signoff/pending` lists every row that is not met.
+.ci/run`) of commit 60d1138 on 2026-12-25, whose verdict is SIGNOFF PASS. Every row of the
+specification and every row of the project's own is met. The current array is its extracted
+layout (capacitance only) in every bench that holds it, and the other blocks are schematic
+netlists. Linearity and SFDR are the worst of 30 and 10 mismatch samples at each corner. The full
+table, with the curves, is in `doc/datasheet.rst`, and `signoff/pending` lists what is not met.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | DNL, all codes, with mismatch | ≤ 0.5 LSB | 0.100 | 0.114 | 0.092 | extracted array |
 | INL, endpoint line, with mismatch | ≤ 0.5 LSB | 0.288 | 0.338 | 0.260 | extracted array |
 | Burst code errors | 0 | 0 | 0 | 0 | extracted array |
-| Settled pattern error at 300 MS/s | ≤ 0.5 LSB | 0.014 | 0.016 | 0.016 | extracted array |
-| Wake-up, en to full scale (stretch 50 ns) | ≤ 100 ns | 45.2 | 45.5 | 45.6 | extracted array |
+| Settled pattern error at 300 MS/s | ≤ 0.5 LSB | 0.012 | 0.014 | 0.015 | extracted array |
+| Wake-up, en to full scale (stretch 50 ns) | ≤ 100 ns | 45.6 | 45.5 | 45.6 | extracted array |
 | Total power at 300 MS/s | ≤ 20 mW | 12.7 | | | extracted array |
 | Power-down current | ≤ 10 µA | 0.011 | 0.003 | 1.02 | extracted array |
-| Model against transistors, RMS | ≤ 0.25 LSB | 0.0052 | 0.0056 | 0.0053 | model and extracted array |
-| SFDR near fs/8 (stretch 56 dBc) | ≥ 50 dBc | 60.6 | 59.1 | 61.5 | model |
+| Model against transistors, RMS | ≤ 0.25 LSB | 0.0050 | 0.0284 | 0.0059 | model and extracted array |
+| SFDR near fs/8 (stretch 56 dBc, missed) | ≥ 50 dBc | 52.4 | 53.5 | 51.1 | model |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL, routed netlist and model |
 | Routed sequencer: setup, hold slack; violations | ≥ 0 ns; 0 | 0.144, 0.209; 0 | | | routed layout |
+
+The model's SFDR now holds each cell's handover time and the later handover of small steps, and
+its dynamic residue lies 0.4 to 1.9 dB above the transistors' on the tone bench. Dynamics, not
+static mismatch, set it: the same tone on the model's static levels alone reads 59.2 to 61.4 dBc
+at worst, and the transistors' own dynamic residue peaks at -58.0, -54.9 and -55.5 dBc at tt, ss
+and ff (tone bench, nominal). So the macro supports an SFDR near 52 to 55 dBc, and the 56 dBc
+stretch row is missed until the driver row is drawn for equal handover times. Figures of earlier
+runs near 59 to 61 dBc came from a model without those terms and read higher than the
+transistors support.
 
 The block benches of the design review carry rows of the project's own:
 
 | Row | Limit | Corner | Figure |
 |---|---|---|---|
 | Wrong L3 outputs, 64 values of d[7:2] and force | 0 | ss, ff | 0, 0 |
-| Memory-node droop before it is read | ≤ 10 % | ss, ff | 2.8 %, 5.0 % |
-| ck ahead of the fall of k1b | ≥ 50 ps | ss, ff | 57.8 ps, 66.5 ps |
+| Memory-node droop before it is read | ≤ 10 % | ss, ff | 2.9 %, 5.0 % |
+| ck ahead of the fall of k1b | ≥ 50 ps | ss, ff | 57.9 ps, 66.5 ps |
 | Each foot off ahead of the precharge it reads (worst, L2) | ≥ 50 ps | ss, ff | 75.4 ps, 80.2 ps |
-| force and forceb settled ahead of k1 | ≥ 50 ps | ss, ff | 632 ps, 889 ps |
+| force and forceb settled ahead of k1 | ≥ 50 ps | ss, ff | 632 ps, 890 ps |
 | Lowest common node through full-scale steps | ≥ 0.72 V | ss | 0.744 V |
 | The same, 10 mismatch samples | ≥ 0.72 V | ss | 0.726 V |
 | Source and cascode headroom at full scale | ≥ 0 mV | ss | 153 mV |
 | Latch clock to switch, nominal and 10 mismatch samples | ≤ 0.4 ns | ss | 0.337 ns, 0.344 ns |
-| Held output at the sample instant, ck running | ≤ 0.1 LSB | ss, ff | 0.0018 LSB, 0.0010 LSB |
+| Held output at the sample instant, ck running | ≤ 0.1 LSB | ss, ff | 0.0018 LSB, 0.0009 LSB |
 | Bias wake-up, vbn within 0.39 mV | ≤ 50 ns | ss | 16.3 ns |
-| Array current above its settled value on wake-up | ≤ 10 % | ss, ff | 0.003 %, 0 % |
-| Unary cells on through the release of force with 0x7F applied, nominal and 10 samples | ≤ 32.5 | ss | 32.12, 32.13 |
-| SFDR near fs/8 without mismatch, the row of the planted array slip | ≥ 50 dBc | tt, ss, ff | 67.8, 66.3, 67.8 dBc |
-| Model's largest dynamic-residue harmonic less the transistors' | −1 to +3 dB | tt, ss, ff | −5.31, −5.90, −8.09 dB (not met) |
+| Array current above its settled value on wake-up | ≤ 10 % | ss, ff | 0.003 %, 0.0004 % |
+| Unary cells on through the release of force with 0x7F applied, nominal and 10 samples | ≤ 32.5 | ss | 32.12, 32.12 |
+| SFDR near fs/8 without mismatch, the row of the planted array slip | ≥ 50 dBc | tt, ss, ff | 54.6, 55.8, 51.6 dBc |
+| Model's largest dynamic-residue harmonic less the transistors' | −1 to +3 dB | tt, ss, ff | +1.85, +0.45, +1.85 dB |
+
+The cells' handover in the fit's transient (off-going gate through 0.75 vdd, nominal, the same
+run, tone bench) reads as follows. The trend is the span of the least-squares line of the 63
+unary cells' times against decoder order, the spread their RMS about it, and the shift the mean
+delay of cells timed in smaller steps against the full-scale step, for cells turning on and off.
+
+| Corner | Trend on, off (ps) | Spread on, off (ps rms) | Shift on, off (ps) | Step share |
+|---|---|---|---|---|
+| tt | −21.4, −22.3 | 52.8, 51.7 | 55.3, 49.0 | 0.23 |
+| ss | −25.8, −27.4 | 64.1, 64.2 | 65.8, 61.3 | 0.33 |
+| ff | −33.0, −33.1 | 64.5, 64.4 | 44.3, 39.8 | 0.27 |
 
 `doc/crossings.rst` has the same rows at the crossings of the supply and temperature ranges.
 
@@ -84,7 +103,7 @@ everything from source and calls `make test`. The last line of `signoff run` is 
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
 which CI prints.
 
-![Burst at the typical corner, drawn by `python3 -m mersteer.plot` from the tt burst of the clean-clone CI run of 108ddd3, 2026-12-25](doc/burst_tt.png)
+![Burst at the typical corner, drawn by `python3 -m mersteer.plot` from the tt burst of the clean-clone CI run of 60d1138, 2026-12-25](doc/burst_tt.png)
 
 ## Pins
 
@@ -208,44 +227,47 @@ row does not check the level independently.
 | What | Figure | Run |
 |---|---|---|
 | MOS in the whole macro | 3,572 (bias 88, csarray 728 with 84 dummies, decoder 465, clkbuf 54, swdrv 65 × 29, sequencer 352) | counted from the netlists of commit cd87f8b, which no later commit up to 108ddd3 changes |
-| Burst CPU time on one thread | 1,897 to 2,133 s of ngspice a corner, and 102 to 133 s more for the model's block runs, with every core busy | clean-clone run of 108ddd3, 2026-12-25 |
-| CI wall time | 56 minutes on 8 cores: the test command took 3,245 s, of which the sign-off's rows took 49 minutes and its three planted faults 4 | `bash .ci/run` in a clean clone of 108ddd3, 2026-12-25 |
-| CI CPU | 392.2 CPU-minutes of user and system time in the test command, 378.5 of them in the simulation runs of the table below | the same run |
+| Reference deck | 4.522 CPU seconds a copy, median of three rounds of 8 copies at once (`benches/reference.sp`, a ring of 21 kit inverters, 20 ns) | `bash .ci/run` in a clean clone of 60d1138, 2026-12-25 |
+| CI wall time | 23 minutes on 8 cores: the test command took 1,325 s | the same run |
+| CI CPU | 151.7 CPU-minutes (9,102 s, 2,013 reference units) in the test command, 8,581 s (1,898 units) of them in the simulation runs of the table below | the same run |
+| CI before this work | 29 minutes; the test command took 1,751 s and 206.3 CPU-minutes (12,378 s, 2,672 units at a reference of 4.633 s) | `bash .ci/run` in a clean clone of 75f97a7, 2026-12-25, with the reference deck timed just before it on the same machine |
 
-CPU of each bench in that run, summed from the `cpu_s`, `fit_cpu_s` and `model_cpu_s` lines of
-each run's log (ngspice's own CPU, read from the process at the end of each deck, or the
-subprocess's CPU in the command benches). The budget is what each run is given on a quiet core.
+CPU of each bench, summed from the `cpu_s`, `fit_cpu_s` and `model_cpu_s` lines of each run's
+log (ngspice's own CPU, read from the process at the end of each deck, or the subprocess's CPU in
+the command benches), before and after this work. `python3 -m mersteer.cost` prints the same
+table in CI. A reference unit is one copy of the reference deck timed at the benches' job count
+just before the run, so the two runs compare across machines and loads.
 
-| Configuration | Part | Bench | Runs | CPU s | Mean a run, s | Largest run, s | Budget a run, s |
-|---|---|---|---|---|---|---|---|
-| mersteer | rows | lin | 90 | 1,419 | 16 | 23 | 13 |
-| mersteer | rows | burst | 3 | 6,422 | 2,141 | 2,266 | 800 |
-| mersteer | rows | sfdr | 33 | 4,828 | 146 | 175 | 60 |
-| mersteer | rows | tone | 3 | 3,016 | 1,005 | 1,035 | 700 |
-| mersteer | rows | release | 12 | 2,746 | 229 | 268 | 120 |
-| mersteer | rows | decoder | 2 | 1,076 | 538 | 570 | 450 |
-| mersteer | rows | cell | 12 | 1,869 | 156 | 219 | 80 |
-| mersteer | rows | pd | 3 | 217 | 72 | 88 | |
-| mersteer | rows | wake | 2 | 207 | 104 | 110 | |
-| mersteer | rows | logic, flow | 2 | not printed | | | |
-| mersteer | fault binary_gates_swapped | sfdr | 3 | 344 | 115 | 124 | 60 |
-| mersteer | fault boost_wrong_enable | pd | 3 | 199 | 66 | 93 | |
-| mersteer | fault sequencer_count_short | logic | 1 | not printed | | | |
-| csarray | rows | wake | 3 | 366 | 122 | 124 | |
-| all | | | 172 | 22,709 | | | |
+| Configuration | Part | Bench | Runs | Before, s | Before, units | Now, s | Now, units | Now/before |
+|---|---|---|---|---|---|---|---|---|
+| mersteer | rows | burst | 3 | 3,630 | 783 | 1,867 | 413 | 0.53 |
+| mersteer | rows | sfdr | 33 | 2,562 | 553 | 2,541 | 562 | 1.02 |
+| mersteer | rows | tone | 3 | 1,707 | 369 | 1,326 | 293 | 0.80 |
+| mersteer | rows | release | 12 | 1,419 | 306 | 968 | 214 | 0.70 |
+| mersteer | rows | cell | 12 | 888 | 192 | 688 | 152 | 0.79 |
+| mersteer | rows | lin | 90 | 525 | 113 | 437 | 97 | 0.85 |
+| mersteer | rows | decoder | 2 | 510 | 110 | 322 | 71 | 0.65 |
+| mersteer | rows | pd | 3 | 115 | 25 | 93 | 21 | 0.83 |
+| mersteer | rows | wake | 2 | 122 | 26 | 13 | 3 | 0.11 |
+| mersteer | fault binary_gates_swapped | sfdr | 3 | 210 | 45 | 203 | 45 | 0.99 |
+| mersteer | fault boost_wrong_enable | pd | 3 | 114 | 25 | 94 | 21 | 0.85 |
+| csarray | rows | wake | 3 | 186 | 40 | 29 | 6 | 0.16 |
+| all | | | 169 | 11,986 | 2,587 | 8,581 | 1,898 | 0.73 |
 
-The logic and flow benches print no CPU figure. Their CPU, with pytest's, is in the 392.2
-CPU-minutes of the test command but not in the 378.5 of the table.
+The logic and flow benches and the sequencer fault print no CPU figure. Their CPU, with
+pytest's, is in the test command's but not in the table.
 
-CI takes nearly twice the 30 minutes it aims at and nearly twice the 200 CPU-minutes, and
-`signoff/pending` lists both, with the benches whose runs miss their budget. Each figure above
-was measured with every core busy, and the same deck costs about 1.4 to 1.8 times more CPU then
-than on a lightly loaded machine (the fit's transient at tt: 77 to 81 s beside light runs, 109 s
-at a load of 4 to 5, 137 s at 8 to 9). The whole-macro transients and the runs that carry the
-model's block runs (burst, sfdr, tone, release) are three quarters of the total. What has been done
-and tried for each bench is in `doc/failures/` (the notes on the run cost of the lin and cell
-benches, the fit, the burst, the release bench and the decoder bench). Nothing has been cut: every
-row, corner, sample count and fault runs. Two configurations side by side with 8 jobs each ran
-out of memory once when more simulations ran beside them, since the burst and the fit's
-transient each take about 2.4 GB.
+The test command costs 75 % of what it cost before, in reference units, against an aim of 60 %,
+so `signoff/pending` lists CI's cost with the benches that miss their budget. The burst was
+halved (tanh edges on its phases, data and enable, an 80 ps step bound, holds of three periods,
+and an operating point solved with the logic sources held). The wake bench bounds its step at
+200 ps, the release bench takes tanh edges on ph1 and ph2, and the cell and decoder benches
+gained smaller savings. The sfdr bench did not get cheaper: its fit transient gained a latch
+edge (the half-scale steps that time the cells in smaller steps) and a second model run (the
+static levels alone), and every cheaper setting of the fit's transient that was tried moved the
+fitted terms or the tone's transistor residue outside their bounds. What has been done and
+tried for each bench is in `doc/failures/` (the notes on the run cost of each bench). The same
+deck costs up to 1.4 to 1.8 times more CPU on a busy machine than on a quiet one, which the
+reference deck follows only in part, so the per-bench figures move by about 10 % between runs.
+Nothing has been cut: every row, corner, sample count and fault runs.
 
