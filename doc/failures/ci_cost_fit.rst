@@ -102,3 +102,46 @@ trtol=10                 7,635        953 s    -58.30 dBc
 Each saved 8 to 9 % of CPU and moved the figure by 0.3 dB, so neither was kept. The same deck
 had cost 618 s at a lower load, so a tone run's CPU depends on how many runs share the machine
 by more than any setting above saves.
+
+Tanh sources, a bound lifted between edges and a shorter preroll
+----------------------------------------------------------------
+
+The fit's transient was run again on the block-run folders of the clean-clone CI run of 75f97a7
+(its nominal sfdr runs at tt, ss and ff), with the handover fit of the model in place, with two
+to eight runs sharing the 8 cores (2026-12-25). The bound was lifted between latch edges by
+stopping the run 1.4 ns after each edge and setting ``nostepsizelimit`` until 0.4 ns before the
+next one, with the bound given as the tran line's step.
+
+=======================================  =======  ======  ==========================================
+Fit's transient                          Points   CPU     Outcome
+=======================================  =======  ======  ==========================================
+Pulse and PWL sources, 40 ps bound, tt   1,169    74.9 s  reference
+Tanh sources, bound lifted, tt           714      64.5 s  delay 0.2185 to 0.2117 ns, 15 % less CPU;
+                                                          tanh sources moved the tone's residue
+Pulse sources, bound lifted, ss          986      62.2 s  against 1,138 points and 64.9 s, but the ss
+                                                          fit fell into its other minimum (delay
+                                                          0.41 to 0.76 ns, residual 5.7 to 8.1 %)
+Pulse sources, bound lifted, ff          1,000    62.2 s  against 1,170 points and 68.6 s
+Load and set-up alone, tt                         8.3 s   the transient stopped at 0.1 ns
+=======================================  =======  ======  ==========================================
+
+Each time point cost more Newton iterations where the steps were longer, so 39 % fewer points
+saved only 14 % of the CPU. Neither setting was kept.
+
+The tone transient was run at tt from the same folders, one run at a time beside two to eight
+others:
+
+===========================================  =======  ======  ==========================================
+Tone transient, tt                           Points   CPU     Transistors' largest residue harmonic
+===========================================  =======  ======  ==========================================
+Preroll of 16 codes, 80 ps bound (kept)      7,374    424 s   -57.975 dBc, the CI run's figure exactly
+Preroll of 4 codes                           6,307    390 s   -57.772 dBc
+Preroll of 16, bound lifted between edges    7,105    457 s   -58.723 dBc
+Preroll of 4, bound lifted between edges     6,053    366 s   -59.140 dBc
+Tanh sources on ck and the L3 drives, whole  --       --      -56.69, -53.44 and -57.28 dBc at tt, ss
+tone bench                                                    and ff against -57.98, -54.93, -55.55
+===========================================  =======  ======  ==========================================
+
+Every change moved the residue by more than the 0.1 dB that a cost change may, so the tone
+transient is as it was. The residue follows the shape of the ck and L3 edges, not only their 10
+to 90 % times, as the decoder and cell benches also found for their clocks.
