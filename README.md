@@ -167,8 +167,8 @@ gradients (`make gradient`), and `doc/csarray_layout.png` shows the drawn array.
 | cell | bias, csarray and 65 drivers through full-scale steps both ways and held codes | vc_min_v, headroom_mv, t_sw_ns, glitch_lsb |
 | wake | bias and csarray from en | t_vbn_ns, overshoot_pct, t_settle_ns |
 | release | whole macro with 0x7F applied through the release of force, started with en high from a set count of the sequencer 3.5 periods before the window | cells_max, force_margin_ps |
-| sfdr | block runs and fit at this corner and sample, then the model with 509 cycles in 4,096 samples at 300 MS/s, 8 points a period | sfdr_dbc, sndr_db, spur_mhz |
-| tone | block runs and fit at this corner, then the fit's block and the model with a 64-sample, 9-cycle tone after a preroll | transistor_dbc, model_dbc, difference_db |
+| sfdr | block runs and fit at this corner and sample, then the model with 509 cycles in 4,096 samples at 300 MS/s, 8 points a period, once as fitted and once on its static levels alone | sfdr_dbc, sfdr_static_dbc, sndr_db, spur_mhz, the handover figures |
+| tone | block runs and fit at this corner, then the fit's block and the model with a 64-sample, 9-cycle tone after a preroll | transistor_dbc, model_dbc, difference_db, the handover figures |
 | logic | self-checking bench of the sequencer around the model, and the reset test of the RTL and the routed netlist, in Icarus | failures, unknown_outputs |
 | flow | the stock OpenROAD flow on the sequencer, slow and fast corners with a 5 % derate | setup_slack_ns, hold_slack_ns, violations |
 | fit | the model's block runs and fit alone (no row) | fitted terms and cell currents |
@@ -226,7 +226,7 @@ row does not check the level independently.
 
 | What | Figure | Run |
 |---|---|---|
-| MOS in the whole macro | 3,572 (bias 88, csarray 728 with 84 dummies, decoder 465, clkbuf 54, swdrv 65 × 29, sequencer 352) | counted from the netlists of commit cd87f8b, which no later commit up to 108ddd3 changes |
+| MOS in the whole macro | 3,572 (bias 88, csarray 728 with 84 dummies, decoder 465, clkbuf 54, swdrv 65 × 29, sequencer 352) | counted from the netlists of commit cd87f8b, which no later commit up to 60d1138 changes |
 | Reference deck | 4.522 CPU seconds a copy, median of three rounds of 8 copies at once (`benches/reference.sp`, a ring of 21 kit inverters, 20 ns) | `bash .ci/run` in a clean clone of 60d1138, 2026-12-25 |
 | CI wall time | 23 minutes on 8 cores: the test command took 1,325 s | the same run |
 | CI CPU | 151.7 CPU-minutes (9,102 s, 2,013 reference units) in the test command, 8,581 s (1,898 units) of them in the simulation runs of the table below | the same run |
