@@ -230,6 +230,7 @@ row does not check the level independently.
 | Reference deck | 4.522 CPU seconds a copy, median of three rounds of 8 copies at once (`benches/reference.sp`, a ring of 21 kit inverters, 20 ns) | `bash .ci/run` in a clean clone of 60d1138, 2026-12-25 |
 | CI wall time | 23 minutes on 8 cores: the test command took 1,325 s | the same run |
 | CI CPU | 151.7 CPU-minutes (9,102 s, 2,013 reference units) in the test command, 8,581 s (1,898 units) of them in the simulation runs of the table below | the same run |
+| The same code again | the test command took 1,452 s and 166.9 CPU-minutes (10,014 s, 2,216 units at a reference of 4.520 s, 83 % of before), 9,464 s (2,094 units) of simulation; burst 449 units, sfdr 586, tone 352, release 235, cell 180, decoder 99 | `bash .ci/run` in a clean clone of 1818345 (docs changed only since 60d1138), 2026-12-25 |
 | CI before this work | 29 minutes; the test command took 1,751 s and 206.3 CPU-minutes (12,378 s, 2,672 units at a reference of 4.633 s) | `bash .ci/run` in a clean clone of 75f97a7, 2026-12-25, with the reference deck timed just before it on the same machine |
 
 CPU of each bench, summed from the `cpu_s`, `fit_cpu_s` and `model_cpu_s` lines of each run's
@@ -257,7 +258,7 @@ just before the run, so the two runs compare across machines and loads.
 The logic and flow benches and the sequencer fault print no CPU figure. Their CPU, with
 pytest's, is in the test command's but not in the table.
 
-The test command costs 75 % of what it cost before, in reference units, against an aim of 60 %,
+The test command costs 75 % of what it cost before, in reference units, against an aim of 60 % (83 % in a second run of the same code, so the units still move by about 10 % from run to run),
 so `signoff/pending` lists CI's cost with the benches that miss their budget. The burst was
 halved (tanh edges on its phases, data and enable, an 80 ps step bound, holds of three periods,
 and an operating point solved with the logic sources held). The wake bench bounds its step at
