@@ -240,12 +240,15 @@ class Onset:
     into: bool
     shift_ns: float = 0.0
 
+    def start_ns(self, share):
+        """Onset against the fitted delay, with share of this step's later handover."""
+        return self.offset_ns + share * self.shift_ns
+
 
 def counts(before, after):
     """Cells that move onto outp and onto outn between two codes."""
-    to_p = sum(1 for cell in CELLS if cell_on(after, cell) and not cell_on(before, cell))
-    to_n = sum(1 for cell in CELLS if cell_on(before, cell) and not cell_on(after, cell))
-    return to_p, to_n
+    turning_on = list(moved_cells(before, after).values())
+    return turning_on.count(True), turning_on.count(False)
 
 
 def level(time_ns, current, start, stop):
@@ -346,7 +349,7 @@ def handover_terms(times, codes=CODES):
         figures[f"handover_spread_{direction}_ps"] = float(np.sqrt(np.mean(residue ** 2))) * 1e3
 
         # Shift of smaller steps against the full-scale step, and its slope in the moved count
-        shifts, missing = [], []
+        shifts = []
         for index in range(1, len(codes)):
             moved = moved_cells(codes[index - 1], codes[index])
             if index == edge or len(moved) == len(CELLS):
@@ -419,15 +422,15 @@ def kernels(record, share):
     weights.
     """
     spacing = record.time_ns[1] - record.time_ns[0]
-    position = np.array([onset.offset_ns + share * onset.shift_ns for onset in record.onsets]) / spacing
+    position = np.array([onset.start_ns(share) for onset in record.onsets]) / spacing
     first = int(np.floor(position.min()))
     weights = np.zeros((3, int(np.floor(position.max())) - first + 2))
     for onset, place in zip(record.onsets, position):
         slot = int(np.floor(place))
-        share = place - slot
+        fraction = place - slot
         for row, value in enumerate((onset.current, float(onset.into), float(not onset.into))):
-            weights[row, slot - first] += (1 - share) * value
-            weights[row, slot - first + 1] += share * value
+            weights[row, slot - first] += (1 - fraction) * value
+            weights[row, slot - first + 1] += fraction * value
     return first, weights
 
 
@@ -608,7 +611,7 @@ def fit_boundary(records, units):
     for record in records:
         known, columns = unit_design(record, nonlinear)
         predicted = known + columns @ np.array([ring_sin, ring_cos, units["glitch_in_fc"] * 1e-6, units["glitch_out_fc"] * 1e-6])
-        shift = np.mean([onset.offset_ns + units["step_share"] * onset.shift_ns for onset in record.onsets]) if record.onsets else 0.0
+        shift = np.mean([onset.start_ns(units["step_share"]) for onset in record.onsets]) if record.onsets else 0.0
         glitch = triangle(record.time_ns - units["t_delay_ns"] - shift, units["glitch_t0_ns"])
         rising = record.delta > 0
         rows.append(np.column_stack([glitch * rising, glitch * (not rising)]))

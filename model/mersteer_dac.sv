@@ -159,7 +159,7 @@ module mersteer_dac #(
   function automatic bit index_on(logic [7:0] code, int index);
     if (index == 63) return code[1];
     if (index == 64) return code[0];
-    return code[7:2] >= index + 1;
+    return cell_on(code, index + 1);
   endfunction
 
   function automatic real on_current(int index, bit positive);
