@@ -237,23 +237,25 @@ CPU of each bench, summed from the `cpu_s`, `fit_cpu_s` and `model_cpu_s` lines 
 log (ngspice's own CPU, read from the process at the end of each deck, or the subprocess's CPU in
 the command benches), before and after this work. `python3 -m mersteer.cost` prints the same
 table in CI. A reference unit is one copy of the reference deck timed at the benches' job count
-just before the run, so the two runs compare across machines and loads.
+just before the run, so the two runs compare across machines and loads. The aims are those of
+"mersteer architecture" (Budgets, simulation cost), in seconds at the speed of the machine that measured 201 CPU-minutes
+for the same benches; the run before this work read 206.3 on this one.
 
-| Configuration | Part | Bench | Runs | Before, s | Before, units | Now, s | Now, units | Now/before |
-|---|---|---|---|---|---|---|---|---|
-| mersteer | rows | burst | 3 | 3,630 | 783 | 1,867 | 413 | 0.53 |
-| mersteer | rows | sfdr | 33 | 2,562 | 553 | 2,541 | 562 | 1.02 |
-| mersteer | rows | tone | 3 | 1,707 | 369 | 1,326 | 293 | 0.80 |
-| mersteer | rows | release | 12 | 1,419 | 306 | 968 | 214 | 0.70 |
-| mersteer | rows | cell | 12 | 888 | 192 | 688 | 152 | 0.79 |
-| mersteer | rows | lin | 90 | 525 | 113 | 437 | 97 | 0.85 |
-| mersteer | rows | decoder | 2 | 510 | 110 | 322 | 71 | 0.65 |
-| mersteer | rows | pd | 3 | 115 | 25 | 93 | 21 | 0.83 |
-| mersteer | rows | wake | 2 | 122 | 26 | 13 | 3 | 0.11 |
-| mersteer | fault binary_gates_swapped | sfdr | 3 | 210 | 45 | 203 | 45 | 0.99 |
-| mersteer | fault boost_wrong_enable | pd | 3 | 114 | 25 | 94 | 21 | 0.85 |
-| csarray | rows | wake | 3 | 186 | 40 | 29 | 6 | 0.16 |
-| all | | | 169 | 11,986 | 2,587 | 8,581 | 1,898 | 0.73 |
+| Configuration | Part | Bench | Runs | Before, s | Before, units | Now, s | Now, units | Now/before | Aim, s |
+|---|---|---|---|---|---|---|---|---|---|
+| mersteer | rows | burst | 3 | 3,630 | 783 | 1,867 | 413 | 0.53 | 1,800 |
+| mersteer | rows | sfdr | 33 | 2,562 | 553 | 2,541 | 562 | 1.02 | 1,000 with the fault |
+| mersteer | rows | tone | 3 | 1,707 | 369 | 1,326 | 293 | 0.80 | 1,200 |
+| mersteer | rows | release | 12 | 1,419 | 306 | 968 | 214 | 0.70 | 800 |
+| mersteer | rows | cell | 12 | 888 | 192 | 688 | 152 | 0.79 | 600 |
+| mersteer | rows | lin | 90 | 525 | 113 | 437 | 97 | 0.85 | 500 |
+| mersteer | rows | decoder | 2 | 510 | 110 | 322 | 71 | 0.65 | 500 |
+| mersteer | rows | pd | 3 | 115 | 25 | 93 | 21 | 0.83 | 800 for this group |
+| mersteer | rows | wake | 2 | 122 | 26 | 13 | 3 | 0.11 | 800 for this group |
+| mersteer | fault binary_gates_swapped | sfdr | 3 | 210 | 45 | 203 | 45 | 0.99 | in sfdr's |
+| mersteer | fault boost_wrong_enable | pd | 3 | 114 | 25 | 94 | 21 | 0.85 | 800 for this group |
+| csarray | rows | wake | 3 | 186 | 40 | 29 | 6 | 0.16 | 800 for this group |
+| all | | | 169 | 11,986 | 2,587 | 8,581 | 1,898 | 0.73 | 7,200 with logic, flow and pytest |
 
 The logic and flow benches and the sequencer fault print no CPU figure. Their CPU, with
 pytest's, is in the test command's but not in the table.
