@@ -62,8 +62,10 @@ test: setup all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Block runs that the fits share start afresh with every sign-off
 signoff: all
 	@mkdir -p build/logs
+	@rm -rf build/fit_runs
 	@status=0; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

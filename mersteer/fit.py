@@ -2,8 +2,12 @@
 
 import argparse
 import dataclasses
+import fcntl
+import hashlib
 import math
 import os
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -414,6 +418,18 @@ def shapes(time_ns, delay, tau, frequency, damping, width):
     return settle, envelope * np.sin(angle), envelope * np.cos(angle), triangle(local, width)
 
 
+def onset_table(record):
+    """Offsets, shifts and the rows of kernels (current, in, out) of a record's onsets, kept with
+    the record because the fit asks for them thousands of times."""
+    kept = getattr(record, "table", None)
+    if kept is None or kept[0] is not record.onsets:
+        offsets = np.array([onset.offset_ns for onset in record.onsets])
+        shifts = np.array([onset.shift_ns for onset in record.onsets])
+        values = np.array([(onset.current, float(onset.into), float(not onset.into)) for onset in record.onsets])
+        record.table = kept = (record.onsets, offsets, shifts, values)
+    return kept[1:]
+
+
 def kernels(record, share):
     """Weights of the moved cells' onsets on the record's grid: signed current, cells in, cells out.
 
@@ -422,15 +438,18 @@ def kernels(record, share):
     weights.
     """
     spacing = record.time_ns[1] - record.time_ns[0]
-    position = np.array([onset.start_ns(share) for onset in record.onsets]) / spacing
+    offsets, shifts, values = onset_table(record)
+    position = (offsets + share * shifts) / spacing
     first = int(np.floor(position.min()))
     weights = np.zeros((3, int(np.floor(position.max())) - first + 2))
-    for onset, place in zip(record.onsets, position):
-        slot = int(np.floor(place))
-        fraction = place - slot
-        for row, value in enumerate((onset.current, float(onset.into), float(not onset.into))):
-            weights[row, slot - first] += (1 - fraction) * value
-            weights[row, slot - first + 1] += fraction * value
+    slot = np.floor(position)
+    fraction = position - slot
+    slot = slot.astype(int) - first
+
+    # Add each onset's two parts in the order of the onsets, so the sums round as a loop would
+    places = np.column_stack([slot, slot + 1]).ravel()
+    for row in range(3):
+        np.add.at(weights[row], places, np.column_stack([(1 - fraction) * values[:, row], fraction * values[:, row]]).ravel())
     return first, weights
 
 
@@ -460,10 +479,47 @@ def unit_design(record, nonlinear):
     return spread(settle, 0), columns
 
 
+def unit_designs(records, nonlinear):
+    """unit_design of every record, with the shapes computed once on a grid that holds each
+    record's widened grid. Every point of it is the same number as on the record's own grid."""
+    plans = []
+    for record in records:
+        if not record.onsets:
+            plans.append(None)
+            continue
+        first, weights = kernels(record, nonlinear[5])
+        plans.append((first, weights, max(first + weights.shape[1] - 1, 0), max(-first, 0)))
+    widest = [plan for plan in plans if plan]
+    if not widest:
+        return [unit_design(record, nonlinear) for record in records]
+    grid = records[0].time_ns
+    if any(len(record.time_ns) != len(grid) or record.time_ns[0] != grid[0] or record.time_ns[1] != grid[1] for record in records):
+        return [unit_design(record, nonlinear) for record in records]
+    spacing, size = grid[1] - grid[0], len(grid)
+    before, after = max(plan[2] for plan in widest), max(plan[3] for plan in widest)
+    table = shapes(grid[0] + spacing * np.arange(-before, size + after), *nonlinear[:5])
+
+    designs = []
+    for record, plan in zip(records, plans):
+        if plan is None:
+            designs.append(unit_design(record, nonlinear))
+            continue
+        first, weights, own_before, own_after = plan
+        start = before - own_before
+        settle, ring_sin, ring_cos, glitch = (shape[start:start + own_before + size + own_after] for shape in table)
+
+        def spread(shape, row):
+            return np.convolve(shape, weights[row])[own_before - first:own_before - first + size]
+
+        columns = np.column_stack([spread(ring_sin, 0), spread(ring_cos, 0), spread(glitch, 1), spread(glitch, 2)])
+        designs.append((spread(settle, 0), columns))
+    return designs
+
+
 def solve(records, nonlinear, design, weights):
     fixed, columns, targets = [], [], []
-    for record, weight in zip(records, weights):
-        known, matrix = design(record, nonlinear)
+    designs = unit_designs(records, nonlinear) if design is unit_design else [design(record, nonlinear) for record in records]
+    for record, weight, (known, matrix) in zip(records, weights, designs):
         fixed.append(weight * known)
         columns.append(weight * matrix)
         targets.append(weight * record.current)
@@ -691,10 +747,89 @@ def read_parameters(path):
 
 # Runs
 
+ROOT = Path(__file__).resolve().parent.parent
+SHARED = ROOT / "build" / "fit_runs"
+BLOCKS = ("bias", "csarray", "swdrv", "clkbuf")
+OUTPUTS = ("fit_dc.dat", "fit_op.raw", "fit_tran.dat", "fit_tran_gates.dat")
+SOURCES = [Path(__file__).resolve(), ROOT / "benches" / "gen_cell.py", ROOT / "mersteer" / "spice.py"]
+
+
+def subcircuits(netlist, names):
+    """Text of the named subcircuits and of every subcircuit they instantiate, in file order."""
+    blocks, order = {}, []
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b.*?$", Path(netlist).read_text()):
+        blocks[match.group(1).lower()] = match.group(0)
+        order.append(match.group(1).lower())
+    wanted, pending = set(), [name.lower() for name in names]
+    while pending:
+        name = pending.pop()
+        if name in wanted:
+            continue
+        if name not in blocks:
+            raise RecordError(f"{netlist}: no subcircuit {name}")
+        wanted.add(name)
+        for line in blocks[name].splitlines()[1:]:
+            words = line.split()
+            if words and words[0][0] in "xX":
+                pending += [word.lower() for word in words[1:] if "=" not in word and word.lower() in blocks]
+    return "\n".join(blocks[name] for name in order if name in wanted)
+
+
+def stamp(path):
+    """Name, size and modification time of a file that a run reads but whose text is not hashed."""
+    status = Path(path).stat()
+    return f"{path} {status.st_size} {status.st_mtime_ns}"
+
+
+def run_key(header, netlist):
+    """Digest of everything the block runs read: the corner's header and the kit files it
+    includes, the blocks they hold, the simulator, and the scripts that write their decks."""
+    text = Path(header).read_text()
+    kit = [stamp(path) for path in re.findall(r"(?im)^\.(?:include|lib)\s+\"?([^\s\"]+)", text)]
+    simulator = shutil.which("ngspice")
+    if not simulator:
+        raise RecordError("ngspice is not on PATH")
+    digest = hashlib.sha256()
+    for text in (text, *kit, stamp(simulator), subcircuits(netlist, BLOCKS), "signoff" if "SIGNOFF_DIR" in os.environ else "local",
+                 *(source.read_text() for source in SOURCES)):
+        digest.update(text.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
 def simulate(folder, header, netlist):
+    """Block runs into folder; returns their CPU seconds.
+
+    The burst, tone and sfdr benches fit the model at the same corner on the same blocks, and
+    their block runs are then the same to the last bit. The first run of a key simulates and
+    keeps its records under build/fit_runs, and a run that finds them there copies them and
+    spends no CPU on simulation. A lock holds the others while the first one simulates.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    key = run_key(header, netlist)
+    SHARED.mkdir(parents=True, exist_ok=True)
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = SHARED / key
+        if (kept / "source").is_file():
+            for name in OUTPUTS:
+                shutil.copyfile(kept / name, folder / name)
+            print(f"fit: block runs {key} taken from {(kept / 'source').read_text().strip()}", flush=True)
+            return 0.0
+        cpu = simulate_here(folder, header, netlist)
+        partial = SHARED / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for name in OUTPUTS:
+            shutil.copyfile(folder / name, partial / name)
+        (partial / "source").write_text(f"{folder}\n")
+        partial.rename(kept)
+        print(f"fit: block runs {key} kept for later runs", flush=True)
+        return cpu
 
+
+def simulate_here(folder, header, netlist):
     # Under signoff, ngspice reads the sign-off's own start-up file (one thread and the kit's HSPICE
     # compatibility); a .spiceinit in the run folder would take its place. Outside signoff, hold
     # ngspice to one thread and the same compatibility mode.

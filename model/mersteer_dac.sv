@@ -58,6 +58,10 @@ module mersteer_dac #(
   real ring_sin_n [EVENTS];
   int  newest;
 
+  // Static level of each side for every code, summed once after the parameters are read
+  real level_table_p [256];
+  real level_table_n [256];
+
   real quiet_ns;
   logic force_q, forceb;
   logic [7:0] captured, latched;
@@ -189,10 +193,12 @@ module mersteer_dac #(
     return total;
   endfunction
 
-  // Cells that move onto outp (in) and onto outn (out)
+  // Cells that move onto outp (in) and onto outn (out): the unary cells between the two
+  // thermometer codes, and each binary bit that changes
   function automatic int moved(logic [7:0] old_code, logic [7:0] new_code, bit to_p);
-    int count = 0;
-    for (int k = 1; k <= 63; k++) if (cell_on(new_code, k) != cell_on(old_code, k) && cell_on(new_code, k) == to_p) count++;
+    int count;
+    if (to_p) count = new_code[7:2] > old_code[7:2] ? new_code[7:2] - old_code[7:2] : 0;
+    else count = old_code[7:2] > new_code[7:2] ? old_code[7:2] - new_code[7:2] : 0;
     for (int b = 0; b < 2; b++) if (new_code[b] != old_code[b] && new_code[b] == to_p) count++;
     return count;
   endfunction
@@ -219,6 +225,10 @@ module mersteer_dac #(
     string path;
     if (!$value$plusargs("mersteer_dac_params=%s", path)) path = PARAMS;
     load(path);
+    for (int code = 0; code < 256; code++) begin
+      level_table_p[code] = static_p(code);
+      level_table_n[code] = static_n(code);
+    end
 
     // Past this time from its onset an edge's terms are below 1e-8 of its step and are skipped
     quiet_ns = 2 * glitch_t0_ns;
@@ -260,7 +270,7 @@ module mersteer_dac #(
     if (!en) latched <= 8'h80;
     else begin : latch_edge
       logic [7:0] code;
-      int into, away, slot, count;
+      int into, away, slot, count, lowest, highest;
       real crossing_p, crossing_n, shift, mean_onset, weight, cosine, sine;
       bit turns_on;
       code = captured;
@@ -273,7 +283,10 @@ module mersteer_dac #(
       // Each moved cell starts at its own handover, later in a step of fewer cells
       count = 0;
       mean_onset = 0.0;
-      for (int index = 0; index < CELLS; index++) begin
+      lowest = code[7:2] < latched[7:2] ? code[7:2] : latched[7:2];
+      highest = code[7:2] < latched[7:2] ? latched[7:2] : code[7:2];
+      for (int index = lowest; index < CELLS; index++) begin
+        if (index == highest && index < 63) index = 63;
         if (index_on(code, index) == index_on(latched, index)) continue;
         turns_on = index_on(code, index);
         shift = turns_on ? handover_on[index] + step_shift_on_ns * (CELLS - into - away)
@@ -312,8 +325,8 @@ module mersteer_dac #(
       area_p[slot] = crossing_p;
       area_n[slot] = crossing_n;
       newest = slot;
-      level_p = static_p(code);
-      level_n = static_n(code);
+      level_p = level_table_p[code];
+      level_n = level_table_n[code];
       latched <= code;
     end
   end
@@ -321,8 +334,8 @@ module mersteer_dac #(
   // Powered down, the bias is off and both sides are zero. On en the levels come up at once.
   always @(en) begin
     if (en) begin
-      level_p = static_p(latched);
-      level_n = static_n(latched);
+      level_p = level_table_p[latched];
+      level_n = level_table_n[latched];
     end else begin
       level_p = 0.0;
       level_n = 0.0;

@@ -258,3 +258,82 @@ def test_static_parameters_zero_every_dynamic_term(tmp_path):
     assert known["glitch_in_fc"] != 0 and known["unary_5_p"] != 0
     with pytest.raises(FileNotFoundError):
         fit.static_parameters(tmp_path / "absent.params", tmp_path / "out.params")
+
+
+def spread_onsets(record, count, seed):
+    """Give a synthetic record count onsets spread over 0.2 ns, with unequal currents."""
+    generator = np.random.default_rng(seed)
+    record.onsets = [fit.Onset(float(offset), record.delta / count * float(weight), bool(into), float(shift))
+                     for offset, weight, into, shift in zip(generator.uniform(-0.1, 0.1, count), generator.uniform(0.5, 1.5, count),
+                                                          generator.integers(0, 2, count), generator.uniform(0, 0.09, count))]
+    return record
+
+
+def test_kernels_add_onsets_in_order():
+    record = spread_onsets(records()[4], 65, 3)
+    first, weights = fit.kernels(record, 0.37)
+    spacing = record.time_ns[1] - record.time_ns[0]
+    expected = np.zeros_like(weights)
+    for onset in record.onsets:
+        place = onset.start_ns(0.37) / spacing
+        slot = int(np.floor(place))
+        fraction = place - slot
+        for row, value in enumerate((onset.current, float(onset.into), float(not onset.into))):
+            expected[row, slot - first] += (1 - fraction) * value
+            expected[row, slot - first + 1] += fraction * value
+    assert np.array_equal(weights, expected)
+
+
+def test_shared_shapes_match_each_record():
+    steps = [spread_onsets(record, count, seed) for seed, (record, count) in enumerate(zip(records(), (1, 1, 1, 1, 65, 65, 33, 33)))]
+    nonlinear = fit.unpack(fit.pack(0.31, 0.07, 8.0, 5.0, 0.05, 0.4))
+    for record, (known, columns) in zip(steps, fit.unit_designs(steps, nonlinear)):
+        alone, alone_columns = fit.unit_design(record, nonlinear)
+        assert np.array_equal(known, alone) and np.array_equal(columns, alone_columns)
+
+
+NETLIST = """* two blocks and an unused one
+.subckt inner a b
+r1 a b 1k
+.ends inner
+.subckt outer x y
+xin x y inner
+.ends outer
+.subckt spare p q
+r2 p q 2k
+.ends spare
+"""
+
+
+def test_subcircuits_follow_instances(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    text = fit.subcircuits(path, ["outer"])
+    assert ".subckt inner" in text and ".subckt outer" in text and "spare" not in text
+    with pytest.raises(RecordError):
+        fit.subcircuits(path, ["missing"])
+
+
+def test_block_runs_are_shared(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* nokit corner\n")
+    netlist.write_text(NETLIST.replace("outer", "csarray").replace("spare", "bias") + ".subckt swdrv l\n.ends\n.subckt clkbuf c\n.ends\n")
+    monkeypatch.setattr(fit, "SHARED", tmp_path / "shared")
+    runs = []
+
+    def simulate_here(folder, header, netlist):
+        runs.append(folder)
+        for name in fit.OUTPUTS:
+            (folder / name).write_text(f"{name} of {len(runs)}\n")
+        return 12.5
+
+    monkeypatch.setattr(fit, "simulate_here", simulate_here)
+    assert fit.simulate(tmp_path / "first", header, netlist) == 12.5
+    assert fit.simulate(tmp_path / "second", header, netlist) == 0.0
+    assert runs == [tmp_path / "first"]
+    assert (tmp_path / "second" / "fit_tran.dat").read_text() == "fit_tran.dat of 1\n"
+
+    # Another corner simulates again
+    header.write_text("* nokit other corner\n")
+    assert fit.simulate(tmp_path / "third", header, netlist) == 12.5
+    assert len(runs) == 2

@@ -145,3 +145,37 @@ tone bench                                                    and ff against -57
 Every change moved the residue by more than the 0.1 dB that a cost change may, so the tone
 transient is as it was. The residue follows the shape of the ck and L3 edges, not only their 10
 to 90 % times, as the decoder and cell benches also found for their clocks.
+
+Shared block runs, and a faster fit and model
+----------------------------------------------
+
+The burst, tone and sfdr benches fit the model at each corner on the same four blocks, and in the
+clean-clone CI run of 362c728 their block runs were the same to the last bit: ``fit_dc.dat`` and
+``fit_tran.dat`` of the three benches had one checksum at tt, one at ss and one at ff, and so had
+the parameter files. The decoder and sequencer that only the burst's netlist holds change nothing
+in them. The block runs of a key (the corner's header with the dates and sizes of the kit files it
+includes, the text of bias, csarray, swdrv and clkbuf, ngspice's date and size, and the scripts
+that write the decks) are now kept under ``build/fit_runs`` by the first run that needs them, and
+a later run with the same key copies them and prints ``cpu_s = 0.0``. A lock holds the later runs
+while the first one simulates. The mismatch samples and the planted array fault have keys of
+their own and simulate as before. Every sign-off from ``make signoff`` starts with the folder
+empty. Six of the nine nominal fits of a CI run no longer simulate, about 450 s of CPU.
+
+The fit's own CPU was 4 to 15 s a run, most of it numpy's call overhead in the cost function
+(5,500 calls at ss). The onset weights are now added with ``np.add.at`` in the order of the onsets,
+and the shapes are computed once a call on a grid that holds every record's widened grid. Both
+give the same numbers to the last bit. The parameter files of the 30 mismatch samples of the run
+of 362c728, refitted from its records, are byte for byte the files of that run, and the fit takes
+4.0, 8.4 and 6.7 s at tt, ss and ff against 7.6, 14.8 and 8.8 s (one fit at a time beside 6 to 9
+other runs, 2026-12-26).
+
+The model spent about 6 s a run in Icarus, 40 % of it summing the static levels of every code
+at every edge and counting moved cells one call at a time. It now sums the levels of all 256
+codes once after reading its parameters, counts moved unary cells from the two thermometer
+codes, and visits only the cells that move. On the sfdr tone of tt sample 1 its output file is
+byte for byte the old one, in 3.2 s against 6.3 s (2026-12-26).
+
+A sign-off of the sfdr bench at tt (nominal and 10 samples) after these changes gave the figures
+of the CI run of 362c728 to the last digit (sfdr_nominal 54.599 dBc, samples 52.403 to
+55.743 dBc), and the tone bench at tt gave -57.975 dBc, -56.123 dBc and 1.852 dB as in that run
+(``signoff sim``, 2026-12-26).
