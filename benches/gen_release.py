@@ -35,7 +35,9 @@ RAMP_PHASES = (3,)
 FINE_PERIODS = (-0.5, 0.5)
 
 # Truncation error allowed outside the fine span, against the default of 7
-LOOSE_TRTOL = 15
+# At 40, force_margin_ps read 4.4 ps low in a mismatch sample at ss, and at 60 a spike of 32.45
+# cells came up ahead of the release.
+LOOSE_TRTOL = 30
 
 
 def ramp_phase_source(name, first_ns, period_ns, inverted=False):

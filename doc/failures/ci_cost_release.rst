@@ -213,3 +213,162 @@ change may move them, though the ff margin is close to its bound. The time point
 against 306 reference copies, 25 % less. The aim of about 800 s is not reached. The sections above
 put about 60 s of each run in reading the kit and solving the operating point, which was not
 measured again.
+
+Newton iterations (2026-12-26)
+------------------------------
+
+At ss sample 1 the deck with tanh edges on ph1 and ph2 took 6,610 Newton iterations for 884
+accepted and 154 rejected time points, or 6.4 for every point tried. The operating point took
+242 of them.
+
+Where they go
+~~~~~~~~~~~~~
+
+A copy of the deck that stopped every nanosecond and printed ``rusage`` shows 3.6 to 4.6
+iterations a point inside the 20 ps span, 4.4 to 6.6 outside it, and 10 to 15 in four
+nanoseconds of the tail after the release. Note that the stops set breakpoints of their own, so
+that copy took 1,057 points. The circuit has no quiet stretch, because the decoder, the drivers and
+the sequencer are clocked in every period. The median step moves about 650 nodes by more than 1 mV.
+Outside the span the steps grow to 150 to 400 ps and cross whole edges of ph1 and ph2, which set
+no breakpoints, so the solve at the end of such a step starts from the state before the edge.
+
+The straight ramps of ph3 and ph3b set four breakpoints a period. After each one ngspice drops to
+first order and to a tenth of the step before it, which after the end of a ramp is 1.4 to 5 ps,
+and it takes about eight points to grow back. These restarts account for most of the points
+around ph3.
+
+Settings that changed nothing:
+
+- ``itl4`` at 5 or at 20 left every count and figure as it was, so this ngspice does not read it.
+- trtol 15 in place of 7 inside the span gave the same run to the last digit, because the 20 ps
+  bound sets every step there.
+- ``abstol=1e-10`` moved the iterations by 1 %, so the current tolerance does not hold the
+  solve back.
+- Without bypass, the transient took about as many iterations (6,189) at twice the CPU, so bypass
+  saves device loads and not iterations.
+
+Trials
+~~~~~~
+
+The trials ran ngspice on the decks that signoff wrote for each run, with its header for the
+corner and seed and its start-up file (one thread), and with ``rusage all`` added before the
+CPU line. Old and new decks ran on the same inputs, three at a time, while the machine carried
+other runs (load 3 to 6 on 8 cores). CPU is the user and system time of the ngspice process.
+Iterations are the total of ``rusage``, operating point included.
+
+=============================================  ==========  ======  ========  =====  =========  =========  ====================
+Setting (ss sample 1)                          Iterations  Points  Rejected  CPU    cells_max  Margin     Outcome
+=============================================  ==========  ======  ========  =====  =========  =========  ====================
+Deck before (trtol 15 outside the span)        6,610       884     154       106 s  32.11781   639.67 ps  reference
+Bypass off                                     9,458       853     149       199 s  32.11740   639.33 ps  bypass stays
+abstol=1e-10                                   6,676       883     149       100 s  32.11776   639.68 ps  no effect
+itl4=5 (and 20)                                6,610       884     154       105 s  32.11781   639.67 ps  not read
+vntol=1e-4                                     6,391       882     160       90 s   32.11817   639.81 ps  not kept
+method=gear                                    7,750       1,152   315       115 s  32.11579   639.34 ps  not kept
+trtol 7 outside the span                       7,218       1,090   290       112 s  32.12007   639.47 ps  not kept
+trtol 15 inside the span                       6,610       884     154       92 s   32.11781   639.67 ps  no effect
+trtol 30 outside the span                      6,198       744     70        85 s   32.11871   639.33 ps  kept
+trtol 40 outside the span                      6,279       681     45        91 s   32.11263   635.26 ps  margin 4.4 ps low
+trtol 60 outside the span                      4,966       576     16        85 s   32.44626   633.08 ps  spike at 18 ns
+trtol 60 to the window, then 30                5,766       706     52        77 s   32.11840   632.68 ps  margin 7.0 ps low
+trtol 100 to the window, then 30               6,157       691     42        89 s   32.11871   632.04 ps  margin 7.6 ps low
+100 ps bound everywhere                        6,044       855     166       98 s   32.12148   620.81 ps  diagnostic
+Breakpoints ahead of ph1 and ph2 edges         6,802       1,162   164       100 s  32.12043   639.97 ps  not kept
+ph3 from B sources, all corners marked         6,600       883     151       86 s   32.11779   639.68 ps  control
+Fall end unmarked                              6,381       816     157       93 s   32.12127   640.56 ps  margin 0.9 ps high
+Fall end unmarked, trtol 30                    5,047       621     50        70 s   32.11503   640.55 ps  margin 0.9 ps high
+Same, before the span only                     5,892       682     57        75 s   32.11864   639.54 ps  not run further
+Same, outside the span                         5,263       638     54        69 s   32.11545   639.54 ps  failed at ss, ff
+No ph3 corner after the first period           5,171       522     102       74 s   32.10244   638.26 ps  margin 1.4 ps low
+Same, trtol 30                                 4,272                                33.55663   none       force never released
+=============================================  ==========  ======  ========  =====  =========  =========  ====================
+
+Looser truncation error outside the span shortens the run in points but not in the same measure
+in iterations, because the longer steps each take more. At trtol 30 the rejected points fell by
+half. Above 30 the figures move: at 40 force_margin_ps read 4.4 ps low, and at 60 a spike of 32.45
+cells came up at 18 ns, ahead of the release.
+
+The margin follows the step history of the whole run at the ps level. A looser trtol before the
+window alone, where nothing is read, moved the 90 % crossing of forceb by 7 ps. That crossing sits
+on the slow tail of the forceb rise, so a few mV move it by ps. This is why every change to the
+steps was run on more samples than the rows need.
+
+Breakpoints 40 ps ahead of each edge of ph1 and ph2 (one pulse() that drives a resistor) cut the
+iterations for each accepted point from 7.5 to 5.9, but added a third more points, and the total
+rose.
+
+For the ph3 corners, ph3 and ph3b were drawn by B sources with the same ramps, and a pulse() into
+a resistor set the breakpoints. With all four corners marked, the run matched the deck before
+within 0.01 ps. With the end of the fall unmarked, the step no longer restarted from a few ps
+after each fall, and with trtol 30 the run took a quarter fewer iterations, but t_k1 moved by 1 ps.
+Left unmarked outside the span only (``alter`` switches the pulse() at the stops), the run took
+20 % fewer iterations at sample 1, with the margin within 0.13 ps and cells_max within 0.003 cell,
+but it failed at other runs. At ss, force_margin_ps read 2.86 ps low (forceb again). At ff, a
+spike of 33.06 cells came up at 23.5 ns. Samples 2 and 3 moved the margin by 0.98 and 1.35 ps. It
+was not kept. Left unmarked before the span only, the run took 11 % fewer iterations at sample 1.
+Its steps up to the span are those of the run that failed at ss, so it was not run further.
+
+Note that a pulse() with no width (pw=0) sets its breakpoints in the first period only. The runs
+without ph3 corners came from such a pulse(). With trtol 30 on top, the sequencer went
+wrong, ready never rose and force was not released within the run, as with tanh edges on ph3.
+
+The operating point at ff ends in dynamic gmin stepping after 836 iterations, about 17 s. In a
+copy that stopped 2 ps into the transient, the default took 1,008 iterations at ff and 547 at ss.
+With ``gminsteps=0`` (source stepping) it took 436 at ff, every node within 0.1 mV of the default,
+but 1,066 at ss. The deck cannot tell the corners apart, so this was not changed.
+
+Old and new figures
+~~~~~~~~~~~~~~~~~~~
+
+The kept change is trtol 30 in place of 15 outside the span. Every other line of the deck is as
+it was. The table gives the trial runs described above (2026-12-26), old and new decks on the
+same headers. The new deck was then run under signoff (``signoff sim signoff/mersteer.toml release
+--corner ff --samples 0`` and ``--corner ss -j 2``, 2026-12-26), and every run printed the same
+cells_max and force_margin_ps as its trial. Those twelve runs reported 71 to 85 s each and 944 s
+in all (``cpu_s``), two at a time at load 4 to 5. The old deck was not run under signoff for all
+twelve, so the table's CPU columns are the ones to compare.
+
+============  =========  =========  ==========  ==========  =============  =============  ==========  ==========  =======  =======
+Run           Iter. old  Iter. new  Points old  Points new  cells_max old  cells_max new  Margin old  Margin new  CPU old  CPU new
+============  =========  =========  ==========  ==========  =============  =============  ==========  ==========  =======  =======
+ss            6,232      6,131      869         742         32.12045       32.12568       632.14      631.68      98 s     98 s
+ff            5,567      4,888      785         673         32.12523       32.11987       889.83      889.69      94 s     83 s
+ss sample 1   6,610      6,198      884         744         32.11781       32.11871       639.67      639.33      106 s    85 s
+ss sample 2   6,190      6,262      867         728         32.11653       32.11866       583.01      582.57      99 s     90 s
+ss sample 3   6,213      6,022      863         743         32.12161       32.12918       646.10      645.67      90 s     87 s
+ss sample 4   6,241      6,038      868         748         32.12391       32.12389       645.05      644.53      96 s     82 s
+ss sample 5   6,266      6,421      847         735         32.11960       32.12292       659.66      659.56      92 s     90 s
+ss sample 6   6,593      6,431      878         746         32.11877       32.12129       617.24      617.21      88 s     93 s
+ss sample 7   6,839      5,781      889         734         32.11893       32.12294       599.04      598.76      90 s     74 s
+ss sample 8   6,377      6,016      878         743         32.11958       32.12175       599.07      598.92      79 s     87 s
+ss sample 9   6,320      6,315      870         743         32.11984       32.12176       631.88      631.47      78 s     88 s
+ss sample 10  6,019      5,593      844         721         32.12147       32.12566       619.51      619.80      76 s     73 s
+Total         75,467     72,096     10,342      8,800                                                             1,086 s  1,030 s
+============  =========  =========  ==========  ==========  =============  =============  ==========  ==========  =======  =======
+
+cells_max is in cells and the margin in ps. The largest changes are 0.0076 cell in cells_max
+(sample 3) and 0.52 ps in force_margin_ps (sample 4), and force was released in the same period
+in every run. The twelve runs took 4.5 % fewer Newton iterations and 15 % fewer time points. In
+two of them the iterations rose, by up to 2.5 %, because the longer steps each take more. The
+CPU fell by 5 %, which is within the spread of the load, so the counts are the firmer figure.
+
+Against the aim
+~~~~~~~~~~~~~~~
+
+The aim of about 800 s for the twelve runs is not reached, and no setting of the steps found here
+reaches it while both figures hold. About 20 to 30 s of each run is reading the kit, expanding
+the netlist and solving the operating point. The settings that cut more iterations (the end of the
+ph3 fall left unmarked, by up to a quarter, and a looser trtol before the window, by 13 %) moved
+force_margin_ps by 1 to 7 ps, because the margin reads the slow tail of forceb.
+
+These were not tried:
+
+- A start state for the decoder and the drivers. At the start of the run the L3 nodes sit at
+  0.47 V, between the rails, and the drivers carry the forced code from 2.3 periods on, so about
+  a quarter of the run is spent before the window opens. Their latches and dynamic nodes could
+  be set with ``.ic`` for the forced code, as the sequencer's are, and the run started about two
+  periods later. The step history ahead of the span would change with it, so the margin would
+  have to be checked at every run.
+- Choosing the operating point's homotopy by corner (source stepping at ff).
+- A looser vntol, which cut 3 % of the iterations at sample 1 but loosens every node, as reltol
+  does above.
