@@ -20,6 +20,7 @@ VECTORS = ["v(ready)", "i(vmp)", "i(vmn)", "i(vsa)", "i(vsd)"]
 RECORD_MARGIN_NS = 0.5
 STEP_PS = 40
 LARGEST_STEP_PS = 80
+TRUNCATION_TOLERANCE = 14
 
 
 def phase_source(name, first_ns, period_ns, inverted=False):
@@ -108,8 +109,12 @@ def deck(schedule, header, netlist, start=None):
     # 16 % of the CPU at tt and reads the wake-up 0.39 ns later, because the overshoot just after
     # the release peaks at the 0.5 LSB band. A 160 ps bound moved the wake-up by 2.9 ns. The run
     # stops half a nanosecond after the last sample, because nothing is read later.
-    lines += [".save " + " ".join(VECTORS), ".control", f"tran {STEP_PS}p {stop:.3f}n 0 {LARGEST_STEP_PS}p",
-              f"wrdata burst.dat {' '.join(VECTORS)}", ".endc", ".end"]
+    # Loosen the truncation tolerance from 7 to 14. At 7 about one step in five was rejected and
+    # taken again shorter. The settled samples fall where the 80 ps bound sets the step, and no
+    # figure moved by more than 0.0011 LSB, 0.09 ns or 0.14 %.
+    lines += [f".option trtol={TRUNCATION_TOLERANCE}", ".save " + " ".join(VECTORS), ".control",
+              f"tran {STEP_PS}p {stop:.3f}n 0 {LARGEST_STEP_PS}p", f"wrdata burst.dat {' '.join(VECTORS)}",
+              "rusage traniter accept rejected", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

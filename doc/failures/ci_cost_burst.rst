@@ -188,7 +188,7 @@ within the 0.5 ns that a change may move it. The baseline itself reads the later
 peak reaches 0.7 LSB. A 160 ps bound moved the wake-up by 2.9 ns and was rejected. One run
 cannot hold 40 ps through the wake-up and 80 ps after it, because ngspice takes its bound from
 the tran line (or a fiftieth of the run under nostepsizelimit). A truncation tolerance of 1 from
-44 to 53 ns, which ngspice does reread on a resume, did not bring the peak back under the band
+44 to 53 ns, set on a resume, did not bring the peak back under the band
 and saved nothing.
 
 With the behavioural sources the operating point of the powered-down macro no longer converged
@@ -248,3 +248,117 @@ behavioural sources, against 9.5 s for the held run plus 14.7 s for the run that
 so the held operating point saves about 28 s a corner at tt and ss. The rest of the difference
 is most likely the lighter load of the second run (load 2 to 5 against 5 to 8), which was not
 separated.
+
+Truncation tolerance of 14 (2026-12-26)
+---------------------------------------
+
+The bench now runs its transient at a truncation tolerance of 14 (``.option trtol=14``) in place
+of the ngspice default of 7, under the same 80 ps bound. At the end of ``burst.log`` the deck
+also prints its Newton iterations and its accepted and rejected time points (``rusage traniter
+accept rejected``). Compare two runs by these counts first, because they do not depend on the
+load of the machine.
+
+Iterations by stretch
+~~~~~~~~~~~~~~~~~~~~~
+
+A copy of the committed tt deck was stopped at the edge of each stretch and printed ``rusage
+all`` at every stop. Stopping and resuming moves the steps slightly (5,698 accepted points
+against 5,437 in the uninterrupted run), so use this split for its proportions only.
+
+=============================  =======  ==========  ========  ========  ===================
+Stretch, tt                    Periods  Iterations  Accepted  Rejected  Iterations a point
+=============================  =======  ==========  ========  ========  ===================
+Before the phases, 0 to 5 ns   1.5      224         72        6         3.1
+Wake-up, 5 to 45 ns            12       4,698       764       214       6.1
+Full-scale hold, 45 to 55 ns   3        1,200       196       57        6.1
+Zero hold, 55 to 65 ns         3        1,086       195       53        5.6
+Pattern, 65 to 283 ns          65.4     26,459      4,255     1,282     6.2
+Closing hold, 283 ns to end    3        1,205       206       62        5.9
+Whole run                      88       34,890      5,698     1,674     6.1
+=============================  =======  ==========  ========  ========  ===================
+
+Iterations a point include those spent on rejected points. Once the phases run, every attempt
+takes about 4.7 iterations and nearly one attempt in four is rejected, in the holds as in the
+pattern. Of the 5,698 steps, 1,697 sat at the 80 ps bound, 3,187 lay between 20 and 60 ps and
+220 were shorter. The short steps follow the rises of the phases, where the latches and the clock buffers switch and
+the truncation error sets the step. With ``itl4=30`` in place of 10 the counts up to 65 ns
+changed by one point, so the rejections come from the truncation error and not from Newton
+solutions that failed to converge.
+
+Trials at tt
+~~~~~~~~~~~~
+
+The trials ran at tt on copies of the tt deck that the committed burst command wrote under
+signoff (2026-12-26), each with one thread and at most three at once, load 3.5 to 9 on 8 cores.
+They were stopped and resumed as above and read with ``python3 -m mersteer.burst --record`` and
+the parameters of one tt fit, so the committed row differs slightly from the uninterrupted run
+in the last table. CPU is the user time of the ngspice process. The two rows that
+stop at 65 ns give their counts against the committed deck's counts up to 65 ns (7,226
+iterations, 1,237 accepted and 330 rejected points).
+
+==========================================  ==========  ========  ========  =====  ==========  =========  ========  =============  ===========
+Setting, tt                                 Iterations  Accepted  Rejected  CPU    settle_lsb  t_wake_ns  power_mw  model_rms_lsb  Outcome
+==========================================  ==========  ========  ========  =====  ==========  =========  ========  =============  ===========
+Committed, trtol=7                          34,890      5,698     1,674     628 s  0.0121      45.603     12.740    0.0050         reference
+bypass=1 in the deck                        34,493      5,619     1,647     528 s  0.0404      45.416     12.742    0.0148         rejected
+bypass=1 set on a resume after 10 ps        34,890      5,698     1,674     622 s  0.0121      45.603     12.740    0.0050         not applied
+abstol=1e-10, up to 65 ns                   7,390       1,252     357       \-     \-          \-         \-        \-             not kept
+itl4=30, up to 65 ns                        7,217       1,236     329       \-     \-          \-         \-        \-             not kept
+trtol=10                                    29,895      4,869     1,116     523 s  0.0127      45.717     12.732    0.0050         not kept
+trtol=14                                    25,425      4,244     619       445 s  0.0124      45.699     12.723    0.0046         kept
+trtol=20                                    23,122      3,918     317       402 s  0.0142      45.705     12.720    0.0055         not kept
+==========================================  ==========  ========  ========  =====  ==========  =========  ========  =============  ===========
+
+Device bypass set in the deck left the operating point as it was (the supply currents at time
+zero matched to five digits), now that the transient starts from the held operating point. It
+cut the load time of an iteration by about a fifth, but it moved settle_lsb by 0.028 LSB and
+model_rms_lsb by 0.010 LSB, so it must not be used in this bench.
+
+ngspice-45 does not apply an option that is changed between a stop and a resume of the same
+transient. Bypass set that way gave exactly the committed counts. On a small RC deck driven
+through a tanh edge, trtol set to 7 or to 50 on a resume at 10 ns gave the same 103 points over
+30 ns, against 48 points with trtol=50 in the deck. The trial of trtol=1 from 44 to 53 ns above
+therefore most likely ran at 7 throughout. A setting for one stretch of the run would need a
+run of its own for that stretch, and none was tried.
+
+A larger abstol took more iterations, and a larger itl4 changed nothing. A larger truncation
+tolerance cut the rejected points most and the accepted points by up to a third. trtol=14 was
+kept rather than 20 because at 20 settle_lsb and model_rms_lsb began to move (0.0021 and 0.0005
+LSB at tt), while at 14 no figure of the trial moved by more than 0.0004 LSB, 0.1 ns or 0.14 %.
+The settled samples lie away from the clock edges. In the new tt run below every one of the 64
+pattern samples falls within a step of the full 80 ps, against 43 of 64 in the old run.
+
+Sign-off runs
+~~~~~~~~~~~~~
+
+The figures come from ``signoff sim signoff/mersteer.toml burst`` with ``--corner`` and ``-j``,
+old on a checkout of the previous commit and new on this commit, with one thread a run and three
+runs at once. ff old and new ran together with ss new (2026-12-26, load 3.4 to 5.7 on 8 cores),
+and tt old and new together with ss old (load 4.1 to 5.2). The old deck had the same ``rusage``
+line added, which prints counts and does not change the run. The counts of the runs without that
+line (ss new, ff old and ff new) come from their saved decks rerun alone with it, which gave
+records identical to those of the sign-off runs, point for point. A first run of the committed
+code at all three corners was stopped by the kernel's out-of-memory killer while other runs
+held most of the 24 GB, because each burst transient holds about 2.4 GB.
+
+======  ===========  ===============  ===============  ===============  ===============  ===============  =============  ===========  =====================
+Corner  code_errors  settle_lsb       t_wake_ns        power_mw         model_rms_lsb    Iterations       Accepted       Rejected     cpu_s transient + fit
+        old / new    old / new        old / new        old / new        old / new        old / new        old / new      old / new    old / new
+======  ===========  ===============  ===============  ===============  ===============  ===============  =============  ===========  =====================
+tt      0 / 0        0.0122 / 0.0111  45.576 / 45.664  12.739 / 12.721  0.0050 / 0.0047  33,337 / 24,756  5,437 / 4,144  1,510 / 536  557 + 69 / 433 + 66
+ss      0 / 0        0.0142 / 0.0140  45.494 / 45.508  10.863 / 10.855  0.0284 / 0.0276  34,938 / 25,547  5,495 / 4,136  1,739 / 630  578 + 62 / 442 + 59
+ff      0 / 0        0.0152 / 0.0159  45.624 / 45.670  14.899 / 14.899  0.0059 / 0.0057  36,175 / 24,760  5,903 / 4,169  1,841 / 617  608 + 57 / 438 + 67
+======  ===========  ===============  ===============  ===============  ===============  ===============  =============  ===========  =====================
+
+The largest changes are 0.0011 LSB in settle_lsb (tt), 0.088 ns in t_wake_ns (tt), 0.14 % in
+power_mw (tt) and 0.0008 LSB in model_rms_lsb (ss), all within the bounds for a change (0.01 LSB,
+0.5 ns, 0.5 % and 0.002 LSB), and code_errors stays 0. The three corners cost 1,505 s of CPU with
+their fits against 1,931 s, 22 % less. The transients took 75,063 iterations against 104,450,
+26 to 32 % fewer at each corner, and 24 to 29 % fewer accepted points. The aim of about 1,800 s
+is met on this reading. The frozen reference deck took 4.795 s a copy (three copies at once)
+just after the runs, when the load had fallen to 1 to 2, so it reads low against the runs.
+
+model_rms_lsb at ss reads 0.028 in both of these runs, against 0.0057 in the earlier table of
+this note. The fit has changed since that run, and the cause was not looked into. Power reads
+0.06 to 0.16 % lower at tt with every larger tolerance tried, 0.07 % lower at ss and the same at
+ff.
