@@ -188,7 +188,7 @@ within the 0.5 ns that a change may move it. The baseline itself reads the later
 peak reaches 0.7 LSB. A 160 ps bound moved the wake-up by 2.9 ns and was rejected. One run
 cannot hold 40 ps through the wake-up and 80 ps after it, because ngspice takes its bound from
 the tran line (or a fiftieth of the run under nostepsizelimit). A truncation tolerance of 1 from
-44 to 53 ns, set on a resume, did not bring the peak back under the band
+44 to 53 ns, which ngspice does reread on a resume, did not bring the peak back under the band
 and saved nothing.
 
 With the behavioural sources the operating point of the powered-down macro no longer converged
@@ -314,12 +314,12 @@ zero matched to five digits), now that the transient starts from the held operat
 cut the load time of an iteration by about a fifth, but it moved settle_lsb by 0.028 LSB and
 model_rms_lsb by 0.010 LSB, so it must not be used in this bench.
 
-ngspice-45 does not apply an option that is changed between a stop and a resume of the same
-transient. Bypass set that way gave exactly the committed counts. On a small RC deck driven
-through a tanh edge, trtol set to 7 or to 50 on a resume at 10 ns gave the same 103 points over
-30 ns, against 48 points with trtol=50 in the deck. The trial of trtol=1 from 44 to 53 ns above
-therefore most likely ran at 7 throughout. A setting for one stretch of the run would need a
-run of its own for that stretch, and none was tried.
+Bypass set between a stop and a resume gave exactly the committed counts, so ngspice-45 does
+not take bypass up on a resume. trtol and the step bound are different: on a small RC deck driven
+by a 1 GHz sine, trtol set to 1, 7 or 100 on a resume at 10 ns gave 258, 165 and 103 points over
+20 ns, and setting or clearing ``nostepsizelimit`` there changed the points as well (2026-12-26).
+A resume without ``delete all`` stops again at once and ends the run at the old stop, which looks
+like an option that was not applied.
 
 A larger abstol took more iterations, and a larger itl4 changed nothing. A larger truncation
 tolerance cut the rejected points most and the accepted points by up to a third. trtol=14 was
