@@ -179,3 +179,26 @@ A sign-off of the sfdr bench at tt (nominal and 10 samples) after these changes 
 of the CI run of 362c728 to the last digit (sfdr_nominal 54.599 dBc, samples 52.403 to
 55.743 dBc), and the tone bench at tt gave -57.975 dBc, -56.123 dBc and 1.852 dB as in that run
 (``signoff sim``, 2026-12-26).
+
+One transient a corner for every mismatch sample
+------------------------------------------------
+
+The sfdr bench's aim of 1,000 s for 33 runs leaves about 30 s a run, less than the fit's
+transient alone (about 66 s). The transient would have to run once a corner, with each sample
+keeping only its own static sweep. This was tried on the records of the 30 mismatch samples of
+the clean-clone CI run of 362c728, refitting and rerunning the model only (2026-12-26):
+
+=====================================================  ==============  ==============  ==============
+Sample's model built from                              tt, dB          ss, dB          ff, dB
+=====================================================  ==============  ==============  ==============
+its static sweep and the nominal transient             -0.94 to +2.16  -2.01 to +2.36  -2.13 to +0.48
+its static sweep and handover times, the nominal       -0.93 to +0.82  -1.06 to +1.35  -1.70 to +0.35
+settling, ring and glitch terms
+the same, with the nominal step shift as well          -0.77 to +1.32  -1.01 to +1.38  -1.61 to +0.20
+=====================================================  ==============  ==============  ==============
+
+Each entry is the range over the 10 samples of the SFDR against the sample's own fit. The
+handover times of the drivers' own mismatch move the SFDR by up to 2.4 dB, and the settling,
+ring and glitch terms fitted on the sample's own records by up to 1.7 dB, against the 0.1 dB
+that a cost change may move it. Every sample therefore keeps its own transient, and the sfdr
+bench cannot reach its aim with this fit.
