@@ -298,8 +298,9 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        bench's cost in its units as well as in seconds.
      - ``python3 -m mersteer.reference`` and ``python3 -m mersteer.cost`` in ``.ci/run``;
        ``tests/test_reference.py``, ``tests/test_cost.py``
-     - covered (reference 4.522 s; the test command cost 2,013 units against 2,672 before,
-       75 %, which misses the 60 % aim and stands in ``signoff/pending``)
+     - covered (in the clean-clone run of 1c50cff the reference read 6.097 s and the test
+       command cost 1,639 units against 2,672 before, 61 %, about 68 % judged by the benches whose
+       code did not change; the 60 % aim is missed and stands in ``signoff/pending``)
    * - Y3
      - The burst's phase sources put 12 corners into every period, and each cuts the step
        (14,783 points in the 343 ns ff burst).
@@ -307,9 +308,9 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - Smooth (tanh) edges of the same 10 to 90 % time on the sources, kept where the figures
        stay within their bounds.
      - The side-by-side tables in ``doc/failures/ci_cost_burst.rst`` and the other cost notes
-     - covered (the burst's three corners cost 413 units against 783, every figure within its
-       bound; the fit's and the tone's transients keep their sources, because tanh edges moved
-       the tone's transistor residue by 1.3 to 1.7 dB)
+     - covered (the burst's three corners cost 290 units against 783 in the run of 1c50cff,
+       every figure within its bound; the fit's and the tone's transients keep their sources,
+       because tanh edges moved the tone's transistor residue by 1.3 to 1.7 dB)
    * - Y4
      - Aligned with the transistors on the ss tone record, the model differs by 5 to 10 LSB for
        about 1 ns after each transition, because its glitch starts with the edge while the
@@ -381,4 +382,5 @@ ngspice time on one thread in that run, with the other runs sharing the machine.
 The statuses of R8, W1 to W7 and X1 to X5 come from the clean-clone CI run of commit 108ddd3
 on 2026-12-25, made in the same way. The statuses of Y1 to Y5 and Z1 to Z5 come from the
 clean-clone CI run of commit 60d1138 on 2026-12-25, against the run of 75f97a7 on the same machine
-for the cost figures.
+for the cost figures, except the cost figures of Y2 and Y3, which come from the clean-clone CI
+run of commit 1c50cff on 2026-12-26.

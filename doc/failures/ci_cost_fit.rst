@@ -202,3 +202,9 @@ handover times of the drivers' own mismatch move the SFDR by up to 2.4 dB, and t
 ring and glitch terms fitted on the sample's own records by up to 1.7 dB, against the 0.1 dB
 that a cost change may move it. Every sample therefore keeps its own transient, and the sfdr
 bench cannot reach its aim with this fit.
+
+In the clean-clone CI run of 1c50cff (2026-12-26) the burst's fits simulated at tt, ss and ff
+(90, 81 and 86 s), and the tone's and the sfdr bench's nominal fits copied their block runs, so
+those six runs printed no block-run CPU. Every figure of the tone and sfdr rows was that of the
+run of 362c728. The sfdr bench still cost 2,759 s (453 units), because its 30 mismatch samples
+each simulate their own block runs, 79 s on average in that run.

@@ -19,7 +19,7 @@ sky130_fd_pr, and the sequencer is synthesised to sky130_fd_sc_hd.
 ## Results
 
 The figures come from `signoff run signoff/mersteer.toml` in the clean-clone CI run (`bash
-.ci/run`) of commit 60d1138 on 2026-12-25, whose verdict is SIGNOFF PASS. Every row of the
+.ci/run`) of commit 1c50cff on 2026-12-26, whose verdict is SIGNOFF PASS. Every row of the
 specification and every row of the project's own is met. The current array is its extracted
 layout (capacitance only) in every bench that holds it, and the other blocks are schematic
 netlists. Linearity and SFDR are the worst of 30 and 10 mismatch samples at each corner. The full
@@ -30,11 +30,11 @@ table, with the curves, is in `doc/datasheet.rst`, and `signoff/pending` lists w
 | DNL, all codes, with mismatch | ≤ 0.5 LSB | 0.100 | 0.114 | 0.092 | extracted array |
 | INL, endpoint line, with mismatch | ≤ 0.5 LSB | 0.288 | 0.338 | 0.260 | extracted array |
 | Burst code errors | 0 | 0 | 0 | 0 | extracted array |
-| Settled pattern error at 300 MS/s | ≤ 0.5 LSB | 0.012 | 0.014 | 0.015 | extracted array |
-| Wake-up, en to full scale (stretch 50 ns) | ≤ 100 ns | 45.6 | 45.5 | 45.6 | extracted array |
+| Settled pattern error at 300 MS/s | ≤ 0.5 LSB | 0.011 | 0.014 | 0.016 | extracted array |
+| Wake-up, en to full scale (stretch 50 ns) | ≤ 100 ns | 45.7 | 45.5 | 45.7 | extracted array |
 | Total power at 300 MS/s | ≤ 20 mW | 12.7 | | | extracted array |
 | Power-down current | ≤ 10 µA | 0.011 | 0.003 | 1.02 | extracted array |
-| Model against transistors, RMS | ≤ 0.25 LSB | 0.0050 | 0.0284 | 0.0059 | model and extracted array |
+| Model against transistors, RMS | ≤ 0.25 LSB | 0.0047 | 0.0276 | 0.0057 | model and extracted array |
 | SFDR near fs/8 (stretch 56 dBc, missed) | ≥ 50 dBc | 52.4 | 53.5 | 51.1 | model |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL, routed netlist and model |
 | Routed sequencer: setup, hold slack; violations | ≥ 0 ns; 0 | 0.144, 0.209; 0 | | | routed layout |
@@ -64,7 +64,7 @@ The block benches of the design review carry rows of the project's own:
 | Held output at the sample instant, ck running | ≤ 0.1 LSB | ss, ff | 0.0018 LSB, 0.0009 LSB |
 | Bias wake-up, vbn within 0.39 mV | ≤ 50 ns | ss | 16.3 ns |
 | Array current above its settled value on wake-up | ≤ 10 % | ss, ff | 0.003 %, 0.0004 % |
-| Unary cells on through the release of force with 0x7F applied, nominal and 10 samples | ≤ 32.5 | ss | 32.12, 32.12 |
+| Unary cells on through the release of force with 0x7F applied, nominal and 10 samples | ≤ 32.5 | ss | 32.13, 32.13 |
 | SFDR near fs/8 without mismatch, the row of the planted array slip | ≥ 50 dBc | tt, ss, ff | 54.6, 55.8, 51.6 dBc |
 | Model's largest dynamic-residue harmonic less the transistors' | −1 to +3 dB | tt, ss, ff | +1.85, +0.45, +1.85 dB |
 
@@ -222,15 +222,22 @@ The model must lie within 3 dB above and 1 dB below the transistors'. The handov
 0.75 vdd was chosen on the tone bench's own records (`doc/failures/model_dynamics.rst`), so that
 row does not check the level independently.
 
+The burst, tone and sfdr benches fit the model at each corner on the same blocks, so their block
+runs are the same to the last bit. The first run at a corner keeps them in `build/fit_runs`,
+keyed by the corner's header, the kit files it names, the blocks' text, ngspice and the scripts
+that write the decks, and a later run with the same key copies them and prints `cpu_s = 0.0`.
+Mismatch samples and planted faults have keys of their own. `make signoff` empties the folder
+first.
+
 ## Records
 
 | What | Figure | Run |
 |---|---|---|
-| MOS in the whole macro | 3,572 (bias 88, csarray 728 with 84 dummies, decoder 465, clkbuf 54, swdrv 65 × 29, sequencer 352) | counted from the netlists of commit cd87f8b, which no later commit up to 60d1138 changes |
-| Reference deck | 4.522 CPU seconds a copy, median of three rounds of 8 copies at once (`benches/reference.sp`, a ring of 21 kit inverters, 20 ns) | `bash .ci/run` in a clean clone of 60d1138, 2026-12-25 |
-| CI wall time | 23 minutes on 8 cores: the test command took 1,325 s | the same run |
-| CI CPU | 151.7 CPU-minutes (9,102 s, 2,013 reference units) in the test command, 8,581 s (1,898 units) of them in the simulation runs of the table below | the same run |
-| The same code again | the test command took 1,452 s and 166.9 CPU-minutes (10,014 s, 2,216 units at a reference of 4.520 s, 83 % of before), 9,464 s (2,094 units) of simulation; burst 449 units, sfdr 586, tone 352, release 235, cell 180, decoder 99 | `bash .ci/run` in a clean clone of 1818345 (docs changed only since 60d1138), 2026-12-25 |
+| MOS in the whole macro | 3,572 (bias 88, csarray 728 with 84 dummies, decoder 465, clkbuf 54, swdrv 65 × 29, sequencer 352) | counted from the netlists of commit cd87f8b, which no later commit up to 1c50cff changes |
+| Reference deck | 6.097 CPU seconds a copy, median of three rounds of 8 copies at once (`benches/reference.sp`, a ring of 21 kit inverters, 20 ns); the copies ranged from 4.93 to 9.44 s, against 4.40 to 5.07 s in the four runs before | `bash .ci/run` in a clean clone of 1c50cff, 2026-12-26 |
+| CI wall time | 25 minutes on 8 cores: the test command took 1,426 s | the same run |
+| CI CPU | 166.5 CPU-minutes (9,990 s, 1,639 reference units, 61 % of before) in the test command, 9,557 s (1,567 units) of them in the simulation runs of the table below | the same run |
+| Earlier runs of this work | 151.7 CPU-minutes (2,013 units, 75 %) in the run of 60d1138 and 166.2 to 166.9 CPU-minutes (2,165 and 2,216 units) in the runs of 362c728 and 1818345, at references of 4.52 to 4.61 s | `bash .ci/run` in clean clones, 2026-12-25 |
 | CI before this work | 29 minutes; the test command took 1,751 s and 206.3 CPU-minutes (12,378 s, 2,672 units at a reference of 4.633 s) | `bash .ci/run` in a clean clone of 75f97a7, 2026-12-25, with the reference deck timed just before it on the same machine |
 
 CPU of each bench, summed from the `cpu_s`, `fit_cpu_s` and `model_cpu_s` lines of each run's
@@ -238,39 +245,52 @@ log (ngspice's own CPU, read from the process at the end of each deck, or the su
 the command benches), before and after this work. `python3 -m mersteer.cost` prints the same
 table in CI. A reference unit is one copy of the reference deck timed at the benches' job count
 just before the run, so the two runs compare across machines and loads. The aims are those of
-"mersteer architecture" (Budgets, simulation cost), in seconds at the speed of the machine that measured 201 CPU-minutes
-for the same benches; the run before this work read 206.3 on this one.
+"mersteer architecture" (Budgets, simulation cost), in seconds at the speed of the machine that
+measured 201 CPU-minutes for the same benches, and in units at the reference of 4.633 s that this
+machine read before this work, when it measured 206.3.
 
-| Configuration | Part | Bench | Runs | Before, s | Before, units | Now, s | Now, units | Now/before | Aim, s |
-|---|---|---|---|---|---|---|---|---|---|
-| mersteer | rows | burst | 3 | 3,630 | 783 | 1,867 | 413 | 0.53 | 1,800 |
-| mersteer | rows | sfdr | 33 | 2,562 | 553 | 2,541 | 562 | 1.02 | 1,000 with the fault |
-| mersteer | rows | tone | 3 | 1,707 | 369 | 1,326 | 293 | 0.80 | 1,200 |
-| mersteer | rows | release | 12 | 1,419 | 306 | 968 | 214 | 0.70 | 800 |
-| mersteer | rows | cell | 12 | 888 | 192 | 688 | 152 | 0.79 | 600 |
-| mersteer | rows | lin | 90 | 525 | 113 | 437 | 97 | 0.85 | 500 |
-| mersteer | rows | decoder | 2 | 510 | 110 | 322 | 71 | 0.65 | 500 |
-| mersteer | rows | pd | 3 | 115 | 25 | 93 | 21 | 0.83 | 800 for this group |
-| mersteer | rows | wake | 2 | 122 | 26 | 13 | 3 | 0.11 | 800 for this group |
-| mersteer | fault binary_gates_swapped | sfdr | 3 | 210 | 45 | 203 | 45 | 0.99 | in sfdr's |
-| mersteer | fault boost_wrong_enable | pd | 3 | 114 | 25 | 94 | 21 | 0.85 | 800 for this group |
-| csarray | rows | wake | 3 | 186 | 40 | 29 | 6 | 0.16 | 800 for this group |
-| all | | | 169 | 11,986 | 2,587 | 8,581 | 1,898 | 0.73 | 7,200 with logic, flow and pytest |
+| Configuration | Part | Bench | Runs | Before, s | Before, units | Now, s | Now, units | Now/before | Aim, s | Aim, units |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mersteer | rows | burst | 3 | 3,630 | 783 | 1,770 | 290 | 0.37 | 1,800 | 389 |
+| mersteer | rows | sfdr | 33 | 2,562 | 553 | 2,759 | 453 | 0.82 | 1,000 with the fault | 216 with the fault |
+| mersteer | rows | tone | 3 | 1,707 | 369 | 1,502 | 246 | 0.67 | 1,200 | 259 |
+| mersteer | rows | release | 12 | 1,419 | 306 | 1,161 | 191 | 0.62 | 800 | 173 |
+| mersteer | rows | cell | 12 | 888 | 192 | 787 | 129 | 0.67 | 600 | 130 |
+| mersteer | rows | lin | 90 | 525 | 113 | 507 | 83 | 0.74 | 500 | 108 |
+| mersteer | rows | decoder | 2 | 510 | 110 | 520 | 85 | 0.78 | 500 | 108 |
+| mersteer | rows | pd | 3 | 115 | 25 | 109 | 18 | 0.72 | 800 for this group | 173 for this group |
+| mersteer | rows | wake | 2 | 122 | 26 | 28 | 5 | 0.18 | 800 for this group | 173 for this group |
+| mersteer | fault binary_gates_swapped | sfdr | 3 | 210 | 45 | 253 | 42 | 0.92 | in sfdr's | in sfdr's |
+| mersteer | fault boost_wrong_enable | pd | 3 | 114 | 25 | 121 | 20 | 0.79 | 800 for this group | 173 for this group |
+| csarray | rows | wake | 3 | 186 | 40 | 39 | 6 | 0.16 | 800 for this group | 173 for this group |
+| all | | | 169 | 11,986 | 2,587 | 9,557 | 1,567 | 0.61 | 7,200 with logic, flow and pytest | 1,554 with logic, flow and pytest |
 
 The logic and flow benches and the sequencer fault print no CPU figure. Their CPU, with
-pytest's, is in the test command's but not in the table.
+pytest's and the fits' own, is in the test command's but not in the table.
 
-The test command costs 75 % of what it cost before, in reference units, against an aim of 60 % (83 % in a second run of the same code, so the units still move by about 10 % from run to run),
-so `signoff/pending` lists CI's cost with the benches that miss their budget. The burst was
-halved (tanh edges on its phases, data and enable, an 80 ps step bound, holds of three periods,
-and an operating point solved with the logic sources held). The wake bench bounds its step at
-200 ps, the release bench takes tanh edges on ph1 and ph2, and the cell and decoder benches
-gained smaller savings. The sfdr bench did not get cheaper: its fit transient gained a latch
-edge (the half-scale steps that time the cells in smaller steps) and a second model run (the
-static levels alone), and every cheaper setting of the fit's transient that was tried moved the
-fitted terms or the tone's transistor residue outside their bounds. What has been done and
-tried for each bench is in `doc/failures/` (the notes on the run cost of each bench). The same
-deck costs up to 1.4 to 1.8 times more CPU on a busy machine than on a quiet one, which the
-reference deck follows only in part, so the per-bench figures move by about 10 % between runs.
+The test command cost 61 % of what it cost before, in reference units, against an aim of 60 %,
+so `signoff/pending` still lists CI's cost with the benches that miss their budget. Read that
+figure with care. The reference deck read 6.10 s a copy in that run, a third more than the 4.49
+to 4.63 s of the four runs before on the same machine, and its copies spread from 4.9 to 9.4 s,
+so the machine ran slower while it was timed. The benches whose code did not change (lin, pd,
+wake, decoder) read 9 to 18 % fewer units than in the run of 362c728, so judged by them the test
+command would read about 68 % at that run's speed. In seconds it cost what it did in the two runs
+of the day before (166.5 against 166.2 and 166.9 CPU-minutes), while lin and pd, unchanged, took
+16 to 21 % more CPU than then.
+
+What was done, bench by bench: the burst was cut to a third (tanh edges on its phases, data and
+enable, an 80 ps step bound, holds of three periods, an operating point solved with the logic
+sources held, and a truncation tolerance of 14). The fits of the burst, tone and sfdr benches at
+one corner run the same block runs to the last bit, so the first run of a corner keeps them and
+the others copy them (six of nine nominal fits no longer simulate). The fit's cost function and
+the model's latch edge run in half the time with the same figures to the last bit. The wake
+bench bounds its step at 200 ps, the release bench takes tanh edges on ph1 and ph2 and a
+truncation tolerance of 30 outside its fine span, and the cell and decoder benches gained
+smaller savings. The sfdr bench stays above its aim: each mismatch sample needs a block transient
+of its own, about 66 s, because with the nominal transient in its place the SFDR moved by up to
+2.4 dB. What has been done and tried for each bench is in `doc/failures/` (the notes on the run
+cost of each bench). The same deck costs up to 1.4 to 1.8 times more CPU on a busy machine than
+on a quiet one, which the reference deck follows only in part, so the per-bench figures move by
+about 10 % between runs.
 Nothing has been cut: every row, corner, sample count and fault runs.
 
