@@ -453,24 +453,31 @@ def kernels(record, share):
     return first, weights
 
 
-def unit_design(record, nonlinear):
+def unit_design(record, nonlinear, kernel=None, shared=None):
     """Fixed part and columns of the linear terms: ring sin and cos, glitch in, glitch out.
 
     A record with onsets sums its cells' responses, each started at its own onset, by
     convolving the shapes with the onsets' weights on a grid widened to hold every shift.
+    kernel is the record's kernels() if already known, and shared is (shapes, widening) of a
+    grid widened further on the same spacing, as unit_designs computes it.
     """
     if not record.onsets:
         settle, ring_sin, ring_cos, glitch = shapes(record.time_ns, *nonlinear[:5])
         columns = np.column_stack([record.delta * ring_sin, record.delta * ring_cos,
                                    record.cells_in * glitch, record.cells_out * glitch])
         return record.delta * settle, columns
-    first, weights = kernels(record, nonlinear[5])
+    first, weights = kernel or kernels(record, nonlinear[5])
     last = first + weights.shape[1] - 1
     spacing = record.time_ns[1] - record.time_ns[0]
     size = len(record.time_ns)
     before, after = max(last, 0), max(-first, 0)
-    widened = record.time_ns[0] + spacing * np.arange(-before, size + after)
-    settle, ring_sin, ring_cos, glitch = shapes(widened, *nonlinear[:5])
+    if shared is None:
+        widened = record.time_ns[0] + spacing * np.arange(-before, size + after)
+        settle, ring_sin, ring_cos, glitch = shapes(widened, *nonlinear[:5])
+    else:
+        table, widening = shared
+        start = widening - before
+        settle, ring_sin, ring_cos, glitch = (shape[start:start + before + size + after] for shape in table)
 
     def spread(shape, row):
         return np.convolve(shape, weights[row])[before - first:before - first + size]
@@ -482,38 +489,18 @@ def unit_design(record, nonlinear):
 def unit_designs(records, nonlinear):
     """unit_design of every record, with the shapes computed once on a grid that holds each
     record's widened grid. Every point of it is the same number as on the record's own grid."""
-    plans = []
-    for record in records:
-        if not record.onsets:
-            plans.append(None)
-            continue
-        first, weights = kernels(record, nonlinear[5])
-        plans.append((first, weights, max(first + weights.shape[1] - 1, 0), max(-first, 0)))
-    widest = [plan for plan in plans if plan]
-    if not widest:
-        return [unit_design(record, nonlinear) for record in records]
+    plans = [kernels(record, nonlinear[5]) if record.onsets else None for record in records]
     grid = records[0].time_ns
-    if any(len(record.time_ns) != len(grid) or record.time_ns[0] != grid[0] or record.time_ns[1] != grid[1] for record in records):
-        return [unit_design(record, nonlinear) for record in records]
+    if not any(plans) or any(len(record.time_ns) != len(grid) or record.time_ns[0] != grid[0] or record.time_ns[1] != grid[1]
+                             for record in records):
+        return [unit_design(record, nonlinear, plan) for record, plan in zip(records, plans)]
+
+    # Widen the common grid to the largest shift on either side
     spacing, size = grid[1] - grid[0], len(grid)
-    before, after = max(plan[2] for plan in widest), max(plan[3] for plan in widest)
+    before = max(max(first + weights.shape[1] - 1, 0) for first, weights in filter(None, plans))
+    after = max(max(-first, 0) for first, weights in filter(None, plans))
     table = shapes(grid[0] + spacing * np.arange(-before, size + after), *nonlinear[:5])
-
-    designs = []
-    for record, plan in zip(records, plans):
-        if plan is None:
-            designs.append(unit_design(record, nonlinear))
-            continue
-        first, weights, own_before, own_after = plan
-        start = before - own_before
-        settle, ring_sin, ring_cos, glitch = (shape[start:start + own_before + size + own_after] for shape in table)
-
-        def spread(shape, row):
-            return np.convolve(shape, weights[row])[own_before - first:own_before - first + size]
-
-        columns = np.column_stack([spread(ring_sin, 0), spread(ring_cos, 0), spread(glitch, 1), spread(glitch, 2)])
-        designs.append((spread(settle, 0), columns))
-    return designs
+    return [unit_design(record, nonlinear, plan, (table, before)) for record, plan in zip(records, plans)]
 
 
 def solve(records, nonlinear, design, weights):

@@ -285,6 +285,7 @@ module mersteer_dac #(
       mean_onset = 0.0;
       lowest = code[7:2] < latched[7:2] ? code[7:2] : latched[7:2];
       highest = code[7:2] < latched[7:2] ? latched[7:2] : code[7:2];
+      // Visit the unary cells between the two codes, then jump to the binary cells
       for (int index = lowest; index < CELLS; index++) begin
         if (index == highest && index < 63) index = 63;
         if (index_on(code, index) == index_on(latched, index)) continue;
