@@ -165,16 +165,23 @@ carries mid-scale current while the bias settles. When the count ends, force is 
 is asserted on the same ph3 edge. The code launched on that edge is the first to reach the output,
 4T/3 later.
 
-ready is asserted on the twelfth rise of ph3 after the one that precedes en, whatever the
-alignment of en: the synchroniser passes en on the second rise after it, and the count takes ten
-more. If en comes a time δ after a rise of ph3, ready therefore follows en by (2 + N) T − δ plus
-the delay of a flop, at most 40 ns at 300 MS/s, and the output reaches the applied code 4T/3 and
-one settling time after that. The longest wake-up belongs to an en that comes just after a rise
-of ph3. The wake-up rows in the results table run from en to the output within 0.5 LSB of full
-scale, with 0xFF applied, and in that testbench en rises 0.1 ns after a rise of ph3 at the pins.
-The worst case over every alignment of en is therefore at most 0.1 ns longer than the figure in
-the table. The logic testbench checks the count of ph3 edges from en to the release of force at
-several alignments of en.
+ready is asserted on the twelfth rise of ph3 after the one that precedes en, or on the thirteenth
+when en comes just ahead of a rise, because the routed netlist delays en to the flops' resets.
+The synchroniser passes en on the second rise after the resets are released, and the count takes
+ten more. If en comes a time δ after a rise of ph3 and the resets are released before the next
+rise, ready follows en by (2 + N) T − δ plus the delay of a flop, and the output reaches the
+applied code 4T/3 and one settling time after that. At 300 MS/s, (2 + N) T is 40 ns. When en
+comes closer to the next rise than the reset delay, that rise is not taken and ready comes one
+period later. The longest wake-up therefore belongs to an en that comes just under the reset
+delay ahead of a rise of ph3, and ready then follows en by (2 + N) T plus the reset delay and
+the delay of a flop.
+
+The wake-up rows in the results table run from en to the output within 0.5 LSB of full scale,
+with 0xFF applied, and in that testbench en rises 0.1 ns after a rise of ph3 at the pins. The
+worst case over every alignment of en is therefore longer than the figure in the table by at most
+the reset delay plus 0.1 ns. The logic testbench checks the count of ph3 edges from en to the
+release of force at several alignments of en on the RTL, which has no reset delay. No testbench
+raises en just ahead of a rise of ph3 on the routed netlist.
 
 Power-down
 ----------

@@ -52,7 +52,8 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        burst starts powered down and restarts the phases with en. The count is now 10 (V3).
      - ``burst.t_wake_ns`` at every corner; the ``logic`` bench counts the ph3 edges from en to
        the release of force at six alignments of en
-     - covered (45.2 to 45.6 ns; 12 edges at every alignment)
+     - covered (45.2 to 45.6 ns; 12 edges at every alignment on the RTL, while on the routed
+       netlist an en just ahead of a rise takes 13, which no bench runs)
    * - R5
      - The bias line could not settle in its budget with 251 uA on 9.5 pF.
      - medium
@@ -198,10 +199,12 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        against -1 to +3 dB; the handover level was chosen on the same records
    * - W3
      - The datasheet said ready rises 11 periods after the ph3 edge before en and asked for one
-       more period, where the RTL raises it on the twelfth edge at every alignment.
+       more period, where the RTL raises it on the twelfth edge at every alignment. On the routed
+       netlist an en just ahead of a rise takes thirteen.
      - low
-     - The wake-up section gives ready as (2 + N) T − δ after en and the worst case over the
-       alignment of en as at most 0.1 ns beyond the burst's figure.
+     - The wake-up section gives ready as (2 + N) T − δ after en, one period more when en comes
+       within the reset delay ahead of a rise, and the worst case over the alignment of en as at
+       most the reset delay plus 0.1 ns beyond the burst's figure.
      - ``logic`` bench (edge count at six alignments of en), ``burst.t_wake_ns``
      - covered
    * - W4
