@@ -238,6 +238,7 @@ first.
 | CI wall time | 25 minutes on 8 cores: the test command took 1,426 s | the same run |
 | CI CPU | 166.5 CPU-minutes (9,990 s, 1,639 reference units, 61 % of before) in the test command, 9,557 s (1,567 units) of them in the simulation runs of the table below | the same run |
 | The same code again | the test command took 1,382 s and 163.0 CPU-minutes (9,780 s, 1,831 units at a reference of 5.342 s, 69 % of before), 9,326 s (1,746 units) of simulation; burst 316 units, sfdr 500, tone 281, release 205, cell 154, decoder 99, lin 93; about 24 minutes in all | `bash .ci/run` in a clean clone of cf79f13 (the fit's shared shapes passed through unit_design, the same figures), 2026-12-26 |
+| The same code, third run | the test command took 2,014 s and 235.8 CPU-minutes (14,148 s, 2,319 units at a reference of 6.102 s, 87 % of before), 13,596 s (2,228 units) of simulation; burst 407 units, sfdr 621, tone 350, release 265, cell 208, decoder 132, lin 126; about 36 minutes in all | `bash .ci/run` in a clean clone of d6e1b91 (documents changed only), 2026-12-26 |
 | Earlier runs of this work | 151.7 CPU-minutes (2,013 units, 75 %) in the run of 60d1138 and 166.2 to 166.9 CPU-minutes (2,165 and 2,216 units) in the runs of 362c728 and 1818345, at references of 4.52 to 4.61 s | `bash .ci/run` in clean clones, 2026-12-25 |
 | CI before this work | 29 minutes; the test command took 1,751 s and 206.3 CPU-minutes (12,378 s, 2,672 units at a reference of 4.633 s) | `bash .ci/run` in a clean clone of 75f97a7, 2026-12-25, with the reference deck timed just before it on the same machine |
 
@@ -269,16 +270,19 @@ machine read before this work, when it measured 206.3.
 The logic and flow benches and the sequencer fault print no CPU figure. Their CPU, with
 pytest's and the fits' own, is in the test command's but not in the table.
 
-The test command cost 61 % of what it cost before, in reference units, against an aim of 60 %,
-so `signoff/pending` still lists CI's cost with the benches that miss their budget. Read that
-figure with care. The reference deck read 6.10 s a copy in that run, a third more than the 4.49
-to 4.63 s of the four runs before on the same machine, and its copies spread from 4.9 to 9.4 s,
-so the machine ran slower while it was timed. A second clean-clone run, of cf79f13, read
-69 % at a reference of 5.342 s. The benches whose code did not change (lin, pd,
-wake, decoder) read 9 to 18 % fewer units than in the run of 362c728, so judged by them the test
-command would read about 68 % at that run's speed. In seconds it cost what it did in the two runs
-of the day before (166.5 against 166.2 and 166.9 CPU-minutes), while lin and pd, unchanged, took
-16 to 21 % more CPU than then.
+The test command cost 61 % of what it cost before, in reference units, against an aim of 60 %, so
+`signoff/pending` still lists CI's cost with the benches that miss their budget. Read that figure
+with care. The reference deck read 6.10 s a copy in that run, a third more than the 4.49 to 4.63 s
+of the four runs before on the same machine, and its copies spread from 4.9 to 9.4 s, so the
+machine ran slower while it was timed. A second clean-clone run, of cf79f13, read 69 % at a
+reference of 5.342 s. The benches whose code did not change (lin, pd, wake, decoder) read 9 to 18 %
+fewer units than in the run of 362c728, so judged by them the test command would read about 68 % at
+that run's speed. In seconds it cost what it did in the two runs of the day before (166.5 against
+166.2 and 166.9 CPU-minutes), while lin and pd, unchanged, took 16 to 21 % more CPU than then.
+A third clean-clone run, of d6e1b91, which changed only documents, read 87 % at a reference of
+6.102 s, while lin, decoder, pd and wake, unchanged, took 39 to 71 % more CPU seconds than in the
+run of 1c50cff, so a reference timed before the test command does not follow the machine's speed
+through it.
 
 What was done, bench by bench: the burst was cut to a third (tanh edges on its phases, data and
 enable, an 80 ps step bound, holds of three periods, an operating point solved with the logic
