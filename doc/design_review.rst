@@ -205,7 +205,8 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
      - The wake-up section gives ready as (2 + N) T − δ after en, one period more when en comes
        within the reset delay ahead of a rise, and the worst case over the alignment of en as at
        most the reset delay plus 0.1 ns beyond the burst's figure.
-     - ``logic`` bench (edge count at six alignments of en), ``burst.t_wake_ns``
+     - ``logic`` bench (edge count at six alignments of en, on the RTL), ``burst.t_wake_ns``; no
+       bench runs the routed netlist's thirteenth edge
      - covered
    * - W4
      - Every bench feeds the supplies and grounds ideally, so the split ground and the drivers'

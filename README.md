@@ -270,15 +270,16 @@ machine read before this work, when it measured 206.3.
 The logic and flow benches and the sequencer fault print no CPU figure. Their CPU, with
 pytest's and the fits' own, is in the test command's but not in the table.
 
-The test command cost 61 % of what it cost before, in reference units, against an aim of 60 %, so
-`signoff/pending` still lists CI's cost with the benches that miss their budget. Read that figure
-with care. The reference deck read 6.10 s a copy in that run, a third more than the 4.49 to 4.63 s
-of the four runs before on the same machine, and its copies spread from 4.9 to 9.4 s, so the
-machine ran slower while it was timed. A second clean-clone run, of cf79f13, read 69 % at a
-reference of 5.342 s. The benches whose code did not change (lin, pd, wake, decoder) read 9 to 18 %
-fewer units than in the run of 362c728, so judged by them the test command would read about 68 % at
-that run's speed. In seconds it cost what it did in the two runs of the day before (166.5 against
-166.2 and 166.9 CPU-minutes), while lin and pd, unchanged, took 16 to 21 % more CPU than then.
+The test command cost 61 % of what it cost before, in reference units, against an aim of 60 %,
+so `signoff/pending` still lists CI's cost with the benches that miss their budget. Read that
+figure with care. The reference deck read 6.10 s a copy in that run, a third more than the 4.49
+to 4.63 s of the four runs before on the same machine, and its copies spread from 4.9 to 9.4 s,
+so the machine ran slower while it was timed. A second clean-clone run, of cf79f13, read
+69 % at a reference of 5.342 s. The benches whose code did not change (lin, pd,
+wake, decoder) read 9 to 18 % fewer units than in the run of 362c728, so judged by them the test
+command would read about 68 % at that run's speed. In seconds it cost what it did in the two runs
+of the day before (166.5 against 166.2 and 166.9 CPU-minutes), while lin and pd, unchanged, took
+16 to 21 % more CPU than then.
 A third clean-clone run, of d6e1b91, which changed only documents, read 87 % at a reference of
 6.102 s, while lin, decoder, pd and wake, unchanged, took 39 to 71 % more CPU seconds than in the
 run of 1c50cff, so a reference timed before the test command does not follow the machine's speed
