@@ -304,8 +304,8 @@ that carries it is not built yet, and ``signoff/pending`` lists it).
        ``tests/test_reference.py``, ``tests/test_cost.py``
      - covered (in the clean-clone run of 1c50cff the reference read 6.097 s and the test
        command cost 1,639 units against 2,672 before, 61 %, about 68 % judged by the benches whose
-       code did not change, 69 % in the clean-clone run of cf79f13 and 87 % in that of d6e1b91;
-       the 60 % aim is missed and stands in ``signoff/pending``)
+       code did not change, 69 % in the clean-clone run of cf79f13, 87 % in that of d6e1b91 and
+       72 % in that of 998bdb5; the 60 % aim is missed and stands in ``signoff/pending``)
    * - Y3
      - The burst's phase sources put 12 corners into every period, and each cuts the step
        (14,783 points in the 343 ns ff burst).

@@ -239,6 +239,7 @@ first.
 | CI CPU | 166.5 CPU-minutes (9,990 s, 1,639 reference units, 61 % of before) in the test command, 9,557 s (1,567 units) of them in the simulation runs of the table below | the same run |
 | The same code again | the test command took 1,382 s and 163.0 CPU-minutes (9,780 s, 1,831 units at a reference of 5.342 s, 69 % of before), 9,326 s (1,746 units) of simulation; burst 316 units, sfdr 500, tone 281, release 205, cell 154, decoder 99, lin 93; about 24 minutes in all | `bash .ci/run` in a clean clone of cf79f13 (the fit's shared shapes passed through unit_design, the same figures), 2026-12-26 |
 | The same code, third run | the test command took 2,014 s and 235.8 CPU-minutes (14,148 s, 2,319 units at a reference of 6.102 s, 87 % of before), 13,596 s (2,228 units) of simulation; burst 407 units, sfdr 621, tone 350, release 265, cell 208, decoder 132, lin 126; about 36 minutes in all | `bash .ci/run` in a clean clone of d6e1b91 (documents changed only), 2026-12-26 |
+| The same code, fourth run | the test command took 1,955 s and 225.9 CPU-minutes (13,554 s, 1,925 units at a reference of 7.041 s, 72 % of before), 13,001 s (1,846 units) of simulation; burst 349 units, sfdr 515, tone 284, release 238, cell 154, decoder 95, lin 104; about 34 minutes in all | `bash .ci/run` in a clean clone of 998bdb5 (documents changed only), 2026-12-26 |
 | Earlier runs of this work | 151.7 CPU-minutes (2,013 units, 75 %) in the run of 60d1138 and 166.2 to 166.9 CPU-minutes (2,165 and 2,216 units) in the runs of 362c728 and 1818345, at references of 4.52 to 4.61 s | `bash .ci/run` in clean clones, 2026-12-25 |
 | CI before this work | 29 minutes; the test command took 1,751 s and 206.3 CPU-minutes (12,378 s, 2,672 units at a reference of 4.633 s) | `bash .ci/run` in a clean clone of 75f97a7, 2026-12-25, with the reference deck timed just before it on the same machine |
 
@@ -283,7 +284,8 @@ of the day before (166.5 against 166.2 and 166.9 CPU-minutes), while lin and pd,
 A third clean-clone run, of d6e1b91, which changed only documents, read 87 % at a reference of
 6.102 s, while lin, decoder, pd and wake, unchanged, took 39 to 71 % more CPU seconds than in the
 run of 1c50cff, so a reference timed before the test command does not follow the machine's speed
-through it.
+through it. A fourth, of 998bdb5, also documents only, read 72 % at a reference of
+7.041 s.
 
 What was done, bench by bench: the burst was cut to a third (tanh edges on its phases, data and
 enable, an 80 ps step bound, holds of three periods, an operating point solved with the logic
